@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any schematic was drawn, by reviewers who saw only the
+specification and the plan and worked concrete cases through it by hand. A second reading of
+the plan added one case on the self-test sequence (S1). Every finding below held for the plan
+and was fixed in it before design work, or in the first cut. No limit was eased.
+
+Each row names the test or run that covers it. A run named as ``signoff sim BENCH`` is the
+bench of ``signoff/labpulse60.toml`` at the corners given, and every bench row runs at every
+corner of the locked configuration in CI (``signoff run``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - R1
+     - The first gain budget added the cell loss as 2 to 3 dB. Z_on of 150 ohm in parallel with
+       R_coll of 150 ohm costs 6 dB, and the Lc loss another 1.1 dB, so the slow corner sat at
+       about 6 dB.
+     - serious
+     - Gain budgeted as G50 (R_coll/50) (R_node/(R_coll + R_node))^2 with R_coll near R_node and
+       Nx at peak fT. The hand budget at the slow corner is in the design notes.
+     - sp bench, row gain, every corner.
+   * - R2
+     - With a small L2 the switch needed 800 um for Z_on and then left a 12 to 18 ohm short
+       (14.5 to 17.5 dB isolation).
+     - serious
+     - Superseded by O1. L2 starts at X_L2 about 50 ohm.
+     - sp bench, rows gain and isolation, every corner.
+   * - R3
+     - One resistor-fed node at 8 ns already needs 52 ns to settle Q1's base to 1.3 mV.
+     - serious
+     - Every resistor-fed node that sets a VBE has a time constant of at most 3 ns, every
+       diode-connected node slews in at most 5 ns, and vb2 is a resistor drop (O5).
+     - wake bench, row wake, every corner.
+   * - R4
+     - A detector follower from the 1.89 V rail sees 1.63 V VCE, above the npn13G2 rating of
+       1.6 V, and Q2 at 1.29 V DC reaches 1.57 V with swing.
+     - serious
+     - Detector collectors on vdet about 0.5 V below vdd, Q2 held at about 1.1 V DC.
+     - vce_max printed by the sp, edge and det benches at every corner (not gated; the
+       datasheet states the largest input).
+   * - R5
+     - The detector swing was budgeted at the cold end. The hot end needs 94 mV of base swing
+       for 50 mV of difference.
+     - serious
+     - Base swing of at least 100 mV at 85 C with the low-gain process, Cc at least twice the
+       base capacitance.
+     - det bench with 20 mismatch samples, rows detector_difference and comparator_decisions,
+       every corner.
+   * - R6
+     - The plan's crossings were not the specification's, so fast and hot at low supply was
+       never run.
+     - serious
+     - Crossings set to the specification's list plus slow and hot.
+     - Not run yet. Each block's shortest bench is run once at the crossings before the
+       corners count as closed, and the results go in the design notes.
+   * - R7
+     - Self-test then burst in one deck is 8 to 16 minutes a corner, with no margin for the
+       build, the model and the fault reruns.
+     - serious
+     - Burst and self-test are separate benches on separate cores, RF at zero through the
+       wake-up, minimum sequencer waits, and the cost of a time point measured on the first
+       whole netlist.
+     - Run times that signoff records for every bench (build/signoff/labpulse60/), listed in
+       the design notes.
+   * - O1
+     - With the switch in series with C3 across L2 (the reference design's arrangement), the
+       off state magnifies L2's loss about four times and the isolation stays near 15 dB.
+     - serious
+     - M1 at the foot of L2 with its source on ground, beside a small C4. The trap is centred
+       over the corners.
+     - sp bench, rows gain and isolation, every corner. The cell's Z_on and Z_off at all three
+       corners are in the design notes.
+   * - O2
+     - A floating switch is lifted by its own gate charge after a run of zeros and loses 1.5 to
+       2 dB on the first one.
+     - serious
+     - M1's source on ground (O1). The burst holds seven ones, six zeros, a lone one and
+       zeros, and the worst off bit is printed.
+     - burst bench, rows main_typical and main, with onoff_db printed.
+   * - O3
+     - The self-test trips 3 to 10 dB under nominal gain, so a stuck-low case at -3 dB would
+       pass.
+     - serious
+     - Stuck low means at least 12 dB under nominal. The trip gain at typical is in the design
+       notes.
+     - Trip gain run of the det bench at typical (design notes). The logic bench's stuck-low
+       case and the planted circuit fault are not built yet and are listed in signoff/pending.
+   * - O4
+     - Capacitance-only extraction misses the wire inductance of the emitter path (about 2.4 dB
+       of gain for 20 pH) and of the collector-to-cell strap (up to 6 dB of isolation).
+     - serious
+     - Lumped estimates of the emitter path, the Q2 base decoupling path and the
+       collector-to-cell path at 0.5 pH per um sit outside the core from the first schematic on.
+     - sp bench at every corner, with the estimates in place.
+   * - O5
+     - vb2 sits about 0.25 V under vdd, so no follower can drive it, and a 1 pF decap charged
+       by 50 uA takes 32 ns.
+     - minor
+     - vb2 is a resistor drop below vdd fed by a mirror current, with an RC of at most 3 ns.
+     - wake bench, every corner.
+   * - O6
+     - The sequencer in d_cosim draws no supply current, yet its leakage is part of the
+       power-down budget.
+     - minor
+     - The pd deck holds the sequencer as kit standard cells at transistor level, mapped by
+       Yosys from the RTL.
+     - pd bench, row power_down_current, fast corner.
+   * - O7
+     - The detector bench had no no-RF interval for the quiescent rows.
+     - minor
+     - The det deck starts with a no-RF interval.
+     - det bench, rows detector_quiescent_low and detector_quiescent_high, every corner.
+   * - S1
+     - A self-test started with pd high samples OFF while the stage is still waking, so a stuck
+       switch passes OFF (the comparator reads 0 because nothing is awake yet).
+     - serious
+     - After st_start the sequencer holds pd_test and data_test low for the full wake count
+       (state SETTLE) before it samples OFF.
+     - selftest bench (starts from pd high). The logic bench's stuck-on-switch case from pd
+       high is not built yet and is listed in signoff/pending.

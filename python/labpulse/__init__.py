@@ -1,0 +1,1 @@
+"""Measurements of the labpulse60 benches."""

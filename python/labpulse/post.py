@@ -1,0 +1,64 @@
+"""Post scripts of the benches: read what a deck wrote in $SIGNOFF_DIR and print figures as 'name = value'."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+from . import envelope, rawfile, stability
+
+
+def _folder(arguments):
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("post: give --folder or set SIGNOFF_DIR")
+    return pathlib.Path(folder)
+
+
+def _two_port(path):
+    plot = rawfile.read_plot(path, "s-param")
+    return stability.network(plot["frequency"], plot["s_1_1"], plot["s_1_2"], plot["s_2_1"], plot["s_2_2"], path.stem)
+
+
+def sp(arguments):
+    folder = _folder(arguments)
+    return stability.sp_figures(_two_port(folder / "sp_on.raw"), _two_port(folder / "sp_off.raw"))
+
+
+def edge(arguments):
+    plot = rawfile.read_plot(_folder(arguments) / "edge.raw", "transient")
+    rise, fall = envelope.pulse_edges(plot["time"], plot[arguments.output])
+    return {"rise_ps": rise * 1e12, "fall_ps": fall * 1e12}
+
+
+def burst(arguments):
+    plot = rawfile.read_plot(_folder(arguments) / "burst.raw", "transient")
+    gain, ones = envelope.bit_levels(plot["time"], plot[arguments.output], plot[arguments.source], plot[arguments.data],
+                                     arguments.bit_ps * 1e-12, arguments.bits)
+    least_on, ratio = envelope.burst_figures(gain, ones)
+    figures = {f"bit{index}_db": float(value) for index, value in enumerate(gain)}
+    return figures | {"gain_db": least_on, "onoff_db": ratio}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m labpulse.post")
+    parser.add_argument("bench", choices=["sp", "edge", "burst"])
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--output", default="v(rf_out)", help="vector of the 50 ohm load")
+    parser.add_argument("--source", default="v(rf_emf)", help="vector of the RF source EMF")
+    parser.add_argument("--data", default="v(data)", help="vector of the data pin")
+    parser.add_argument("--bit-ps", type=float, default=400.0)
+    parser.add_argument("--bits", type=int, default=16)
+    arguments = parser.parse_args(argv)
+    try:
+        figures = {"sp": sp, "edge": edge, "burst": burst}[arguments.bench](arguments)
+    except (OSError, ValueError) as error:
+        print(f"Error: {arguments.bench} post script: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
