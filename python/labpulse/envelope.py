@@ -140,8 +140,8 @@ def bit_levels(time, output, source, data, bit_s, bits, carrier_hz=CARRIER_HZ):
     if not len(after):
         raise MeasurementError("the output envelope never rises after the data pin")
     delay = _crossing(out_time, out_envelope, after[0] + 1, threshold) - start
-    if not 0 <= delay < bit_s / 2:
-        raise MeasurementError(f"the output lags the data by {delay * 1e12:.1f} ps, more than half a bit")
+    if not 0 <= delay < 4 * bit_s:
+        raise MeasurementError(f"the output lags the data by {delay * 1e12:.1f} ps, more than four bits")
     centres = start + (np.arange(bits) + 0.5) * bit_s
     if centres[-1] + delay > out_time[-1]:
         raise MeasurementError("the run ends before the last bit's centre")

@@ -16,7 +16,7 @@ def _folder(arguments):
 
 
 def _two_port(path):
-    plot = rawfile.read_plot(path, "s-param")
+    plot = rawfile.read_plot(path, "sp")
     return stability.network(plot["frequency"], plot["s_1_1"], plot["s_1_2"], plot["s_2_1"], plot["s_2_2"], path.stem)
 
 

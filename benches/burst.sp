@@ -1,0 +1,38 @@
+labpulse60 whole circuit, wake-up then a 2.5 Gb/s burst
+.include spice/lp60_modulator.spice
+.include spice/lp60_sequencer_cosim.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+
+* PINS THROUGH KIT BUFFERS
+* pd falls at 2 ns. The burst is 1111111 000000 1 00 from 56 ns, so the first one follows
+* a long zero, and the lone one follows six zeros.
+vpd_level pd_level 0 pwl(0 {vddl} 2n {vddl} 2.02n 0)
+xpd_buffer pd pd_level vddl 0 sg13g2_buf_4
+vdata_level data_level 0 pwl(0 0 56n 0 56.02n {vddl} 58.8n {vddl} 58.82n 0 61.2n 0 61.22n {vddl} 61.6n {vddl} 61.62n 0)
+xdata_buffer data data_level vddl 0 sg13g2_buf_4
+
+* SEQUENCER HELD IN RESET, CLOCK STOPPED
+vclk_level clk_level 0 0
+xclk_buffer st_clk clk_level vddl 0 sg13g2_buf_4
+vrst_level rst_level 0 0
+xrst_buffer st_rst_n rst_level vddl 0 sg13g2_buf_4
+vstart_level start_level 0 0
+xstart_buffer st_start start_level vddl 0 sg13g2_buf_4
+
+* MACRO, -25 DBM SOURCE FROM 52 NS, 50 OHM LOAD
+vrf rf_emf 0 sin(0 35.6m 60e9 52n)
+rsource rf_emf rf_in 50
+xmacro rf_in rf_out data pd st_clk st_rst_n st_start st_done st_pass vdd vddl 0 lp60_modulator
+rload rf_out 0 50
+
+.control
+save v(rf_out) v(rf_emf) v(data)
+* Steps follow the local truncation error: large through the wake-up, about two a
+* picosecond once the tone is on.
+tran 10p 63.2n 54n
+write burst.raw v(rf_out) v(rf_emf) v(data)
+.endc
+.end

@@ -1,0 +1,23 @@
+.subckt lp60_core rf emit coll cell la lb gate vb1 base2 vb2 det_base det_sink det rep out vdd gnd
+
+* CASCODE AND SWITCH CELL
+xcascode rf emit coll vb1 base2 vb2 gnd lp60_cascode
+xcell cell la lb gate gnd lp60_switch_cell
+
+* OUTPUT SERIES CAP
+* Transforms the 50 ohm load up to about 230 ohm at the collector.
+xcout coll out cap_cmim w=4.32e-6 l=4.32e-6 m=1
+
+* DETECTOR AND REPLICA
+xdetector coll det_base det_sink det vdd gnd lp60_detector
+xreplica vdd det_base det_sink rep vdd gnd lp60_detector
+
+* WIRE CAPACITANCE ESTIMATES
+cw_rf rf gnd 5f
+cw_emit emit gnd 3f
+cw_coll coll gnd 10f
+cw_cell cell gnd 5f
+cw_la la gnd 3f
+cw_lb lb gnd 3f
+cw_out out gnd 5f
+.ends lp60_core
