@@ -28,6 +28,11 @@ rsource rf_emf rf_in 50
 xmacro rf_in rf_out data pd st_clk st_rst_n st_start st_done st_pass vdd vddl 0 lp60_modulator
 rload rf_out 0 50
 
+* ngspice cuts trtol to xtrtol (default 1) once an XSPICE event-driven instance is present,
+* which triples the time points on the carrier. The sequencer's bridges need no such accuracy,
+* so the ordinary truncation tolerance is restored.
+.option xtrtol=7
+
 .control
 save v(rf_out) v(rf_emf) v(data)
 * Steps follow the local truncation error: large through the wake-up, about two a

@@ -1,0 +1,42 @@
+labpulse60 whole circuit, production self-test on one CW tone, started from power-down
+.include spice/lp60_modulator.spice
+.include spice/lp60_sequencer_cosim.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+
+* PINS THROUGH KIT BUFFERS
+* pd stays high and data low, so the self-test itself must wake the stage.
+vpd_level pd_level 0 {vddl}
+xpd_buffer pd pd_level vddl 0 sg13g2_buf_4
+vdata_level data_level 0 0
+xdata_buffer data data_level vddl 0 sg13g2_buf_4
+vclk_level clk_level 0 pulse(0 {vddl} 2n 50p 50p 1.95n 4n)
+xclk_buffer st_clk clk_level vddl 0 sg13g2_buf_4
+vrst_level rst_level 0 pwl(0 0 3n 0 3.05n {vddl})
+xrst_buffer st_rst_n rst_level vddl 0 sg13g2_buf_4
+vstart_level start_level 0 pwl(0 0 7n 0 7.05n {vddl})
+xstart_buffer st_start start_level vddl 0 sg13g2_buf_4
+
+* MACRO, -15 DBM CW SOURCE, 50 OHM LOAD
+vrf rf_emf 0 sin(0 112.5m 60e9)
+rsource rf_emf rf_in 50
+xmacro rf_in rf_out data pd st_clk st_rst_n st_start st_done st_pass vdd vddl 0 lp60_modulator
+rload rf_out 0 50
+
+* ngspice cuts trtol to xtrtol (default 1) once an XSPICE event-driven instance is present,
+* which triples the time points on the carrier. The sequencer's bridges need no such accuracy,
+* so the ordinary truncation tolerance is restored.
+.option xtrtol=7
+
+.control
+save v(st_done) v(st_pass) v(xmacro.det) v(xmacro.rep) v(xmacro.cmp_out) v(xmacro.test_en)
+tran 10p 250n
+meas tran done_v find v(st_done) at=249n
+meas tran pass_v find v(st_pass) at=249n
+meas tran t_done when v(st_done)=0.5 rise=1
+let pass = (done_v > 0.5) * (pass_v > 0.5)
+print pass
+.endc
+.end
