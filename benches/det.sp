@@ -26,9 +26,10 @@ rnode tone_b coll 140
 xdet coll det_base det_sink det vdd 0 lp60_detector
 xrep vdd det_base det_sink rep vdd 0 lp60_detector
 xcmp det rep icmp pd_l decision vddl 0 lp60_comparator
+xload decision_buffered decision vddl 0 sg13g2_buf_1
 
 .control
-save v(det) v(rep) v(decision) v(vddl)
+save v(det) v(rep) v(decision) v(vddl) v(xdet.vdet) v(xrep.vdet)
 tran 1p 25n 0 1p
 meas tran det_q avg v(det) from=2n to=3n
 meas tran rep_q avg v(rep) from=2n to=3n
@@ -39,6 +40,11 @@ meas tran rep_off avg v(rep) from=24n to=25n
 meas tran out_on find v(decision) at=9n
 meas tran out_off find v(decision) at=25n
 meas tran rail find v(vddl) at=25n
+let vce_det = v(xdet.vdet) - v(det)
+let vce_rep = v(xrep.vdet) - v(rep)
+meas tran vce_det_max max vce_det
+meas tran vce_rep_max max vce_rep
+let vce_max = max(vce_det_max, vce_rep_max)
 let quiescent_min_v = min(det_q, rep_q)
 let quiescent_max_v = max(det_q, rep_q)
 let diff_mv = 1000*((det_on - rep_on) - (det_off - rep_off))
@@ -47,5 +53,6 @@ print quiescent_min_v
 print quiescent_max_v
 print diff_mv
 print decisions_ok
+print vce_max
 .endc
 .end

@@ -36,7 +36,7 @@ tran 10p 250n
 meas tran done_v find v(st_done) at=249n
 meas tran pass_v find v(st_pass) at=249n
 meas tran t_done when v(st_done)=0.5 rise=1
-let pass = (done_v > 0.5) * (pass_v > 0.5)
+let pass = (done_v gt 0.5) * (pass_v gt 0.5)
 print pass
 .endc
 .end

@@ -44,8 +44,8 @@ corner of the locked configuration in CI (``signoff run``).
        1.6 V, and Q2 at 1.29 V DC reaches 1.57 V with swing.
      - serious
      - Detector collectors on vdet about 0.5 V below vdd, Q2 held at about 1.1 V DC.
-     - vce_max printed by the sp, edge and det benches at every corner (not gated; the
-       datasheet states the largest input).
+     - vce_max printed by the sp and edge benches (stage) and the det bench (detector
+       followers) at every corner. It is printed, not gated by a row.
    * - R5
      - The detector swing was budgeted at the cold end. The hot end needs 94 mV of base swing
        for 50 mV of difference.

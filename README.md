@@ -27,7 +27,43 @@ give a production self-test on one CW tone.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is on the schematics (kind models: the leaf cells' xschem netlists with
+the lumped inductors and wire estimates above them), not on an extracted layout, which does not
+exist yet. Unless noted, the figures come from the full `signoff run` of commit 5ec43bc, and
+the worst corner is given.
+
+| Row | Limit | Typical | Worst (corner) | Status |
+|---|---|---|---|---|
+| gain, on-state S21 at 60 GHz | >= 6 dB | 9.47 dB | 8.61 dB (slow) | met |
+| isolation at 60 GHz | >= 20 dB | 24.36 dB | 23.98 dB (fast) | met |
+| stability_k, 1 to 110 GHz, both states | > 1 | 11.18 | 10.88 (fast) | met |
+| stability_b1, 1 to 110 GHz, both states | > 0 | 2.4e-4 | 1.9e-4 (fast) | met, thin (at 1 GHz) |
+| input_match, S11 58 to 62 GHz (stretch) | <= -7 dB | -21.7 dB | -17.4 dB (slow) | met |
+| envelope_rise, 10 to 90% | <= 120 ps | 29.4 ps | 38.9 ps (slow) | met |
+| envelope_fall, 90 to 10% | <= 120 ps | 23.2 ps | 29.2 ps (slow) | met |
+| wake, Ic within 2% after pd falls | <= 50 ns | 24.1 ns | 27.4 ns (slow) | met |
+| startup, Ic after the supply ramp | >= 3 mA | 5.99 mA | 4.40 mA (slow) | met |
+| power_on, both rails (typical only) | <= 25 mW | 14.07 mW | | met |
+| power_down_current, both rails (fast, 85 C only) | <= 10 uA | | 2.74 uA (fast) | met |
+| detector_difference, mean - 3 sigma of 20 samples | >= 50 mV | 92.1 mV | 70.6 mV (fast) | met (detectors driven from a stand-in for the stage, see below) |
+| comparator_decisions, 20 samples | 1 | 1 | 1 | met |
+| detector_quiescent_low, 20 samples | >= 0.15 V | | 0.1537 V (slow) | met, thin |
+| detector_quiescent_high, 20 samples | <= 0.30 V | | 0.2867 V (fast) | met |
+| main_typical, least on-bit gain of a 2.5 Gb/s burst | >= 6 dB | 9.54 dB | | met |
+| main, the same at every corner | >= 6 dB | 9.54 dB | 8.61 dB (slow) | met |
+| selftest, pass on one -15 dBm CW tone from power-down | 1 | 1 (st_done and st_pass high, 242 ns) | 1 at slow and fast | met (`signoff sim` of selftest, see below) |
+| model_agreement, model_bit_ratio (stretch) | | | | not built (pending) |
+| logic_bench, logic_reset, flow rows | | | | not built (pending) |
+
+The self-test figures come from `signoff sim signoff/labpulse60.toml selftest` at slow and
+fast on this revision's circuit, and at typical from a run whose last `let` line failed after
+ngspice had measured st_done and st_pass both high at 242 ns; that line was mended before the
+slow and fast runs. The burst's least on bit over its largest off bit (onoff_db) is 24.1 dB at typical. Still
+pending, and listed in `signoff/pending`: the envelope model, the sequencer's own bench, reset
+test and OpenROAD flow, the drawn core with its extracted rows and its analog configuration,
+the four planted faults, the crossings and the datasheet. The det bench feeds the detectors
+from a 140 ohm source with the swing of a 6 dB stage at -15 dBm, not from the real stage; the
+self-test bench is where the real stage drives them.
 
 ## Set-up and use
 
