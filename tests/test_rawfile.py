@@ -1,4 +1,3 @@
-import pathlib
 import struct
 
 import numpy as np
@@ -6,7 +5,6 @@ import pytest
 
 from labpulse import rawfile
 
-CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def binary_raw(path, names, rows, complex_values=False, cut=0):
@@ -21,8 +19,8 @@ def binary_raw(path, names, rows, complex_values=False, cut=0):
     return path
 
 
-def test_ascii_two_port_values():
-    plot = rawfile.read_plot(CASES / "two_port_ascii.raw", "s-param")
+def test_ascii_two_port_values(cases):
+    plot = rawfile.read_plot(cases / "two_port_ascii.raw", "s-param")
     assert plot.complex
     assert np.allclose(plot["frequency"].real, [50e9, 60e9, 70e9])
     assert plot["S_2_1"][1] == pytest.approx(2.0)
@@ -45,9 +43,9 @@ def test_binary_complex(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["two_port_cut.raw", "two_port_garbled.raw"])
-def test_damaged_ascii_fails(name):
+def test_damaged_ascii_fails(cases, name):
     with pytest.raises(rawfile.RawFileError):
-        rawfile.read(CASES / name)
+        rawfile.read(cases / name)
 
 
 def test_truncated_binary_fails(tmp_path):
@@ -64,7 +62,7 @@ def test_empty_and_missing(tmp_path):
         rawfile.read(tmp_path / "absent.raw")
 
 
-def test_missing_vector_fails():
-    plot = rawfile.read_plot(CASES / "two_port_ascii.raw")
+def test_missing_vector_fails(cases):
+    plot = rawfile.read_plot(cases / "two_port_ascii.raw")
     with pytest.raises(rawfile.RawFileError):
         plot["v(rf_out)"]

@@ -1,11 +1,8 @@
-import pathlib
-
 import numpy as np
 import pytest
 
 from labpulse import post, stability
 
-CASES = pathlib.Path(__file__).parent / "cases"
 BAND = np.linspace(1e9, 110e9, 110)
 
 
@@ -63,8 +60,8 @@ def test_short_sweep_fails():
         stability.sp_figures(short, short)
 
 
-def test_post_reads_raw_files(tmp_path, capsys):
-    text = (CASES / "two_port_ascii.raw").read_text()
+def test_post_reads_raw_files(cases, tmp_path, capsys):
+    text = (cases / "two_port_ascii.raw").read_text()
     (tmp_path / "sp_on.raw").write_text(text)
     assert post.main(["sp", "--folder", str(tmp_path)]) == 1  # off state missing
     (tmp_path / "sp_off.raw").write_text(text)
