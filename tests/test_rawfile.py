@@ -20,7 +20,7 @@ def binary_raw(path, names, rows, complex_values=False, cut=0):
 
 
 def test_ascii_two_port_values(cases):
-    plot = rawfile.read_plot(cases / "two_port_ascii.raw", "s-param")
+    plot = rawfile.read_plot(cases / "two_port_ascii.raw", "sp analysis")
     assert plot.complex
     assert np.allclose(plot["frequency"].real, [50e9, 60e9, 70e9])
     assert plot["S_2_1"][1] == pytest.approx(2.0)

@@ -63,7 +63,8 @@ def test_short_sweep_fails():
 def test_post_reads_raw_files(cases, tmp_path, capsys):
     text = (cases / "two_port_ascii.raw").read_text()
     (tmp_path / "sp_on.raw").write_text(text)
-    assert post.main(["sp", "--folder", str(tmp_path)]) == 1  # off state missing
+    assert post.main(["sp", "--folder", str(tmp_path)]) == 1
+    assert "sp_off.raw" in capsys.readouterr().err
     (tmp_path / "sp_off.raw").write_text(text)
-    assert post.main(["sp", "--folder", str(tmp_path)]) == 1  # 50 to 70 GHz only: no stability band
-    assert "Error" in capsys.readouterr().err
+    assert post.main(["sp", "--folder", str(tmp_path)]) == 1  # 50 to 70 GHz only
+    assert "stability band" in capsys.readouterr().err

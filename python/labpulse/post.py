@@ -16,7 +16,7 @@ def _folder(arguments):
 
 
 def _two_port(path):
-    plot = rawfile.read_plot(path, "sp")
+    plot = rawfile.read_plot(path)
     return stability.network(plot["frequency"], plot["s_1_1"], plot["s_1_2"], plot["s_2_1"], plot["s_2_2"], path.stem)
 
 

@@ -41,7 +41,7 @@ def read(path):
 
 
 def read_plot(path, kind=None):
-    """The last plot of the file, or the last whose name contains kind (e.g. 'transient', 's-parameter')."""
+    """The last plot of the file, or the last whose name contains kind (e.g. 'transient', 'sp analysis')."""
     plots = read(path)
     if kind:
         plots = [plot for plot in plots if kind.lower() in plot.name.lower()]
