@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all netlists rtl gates schematics clean
+.PHONY: all netlists rtl gates clean
 
 all: netlists rtl gates
 
@@ -30,10 +30,6 @@ build/netlist/lp60_selftest_gates.spice: rtl/lp60_selftest.sv flow/lp60_selftest
 	LIBERTY=$(LIBERTY) yosys -q -l build/netlist/lp60_selftest_gates.log -c flow/lp60_selftest_gates.tcl
 	python3 flow/gates_to_spice.py build/netlist/lp60_selftest_gates.json $(STDCELL)/spice/sg13g2_stdcell.spice \
 	    --top lp60_selftest --name lp60_selftest_gates --output $@
-
-# The bias, comparator, detector and driver schematics are drawn from device lists.
-schematics:
-	for script in xschem/draw/lp60_*.py; do python3 $$script; done
 
 clean:
 	rm -rf build

@@ -12,12 +12,4 @@ xcout coll out cap_cmim w=4.32e-6 l=4.32e-6 m=1
 xdetector coll det_base det_sink det vdd gnd lp60_detector
 xreplica vdd det_base det_sink rep vdd gnd lp60_detector
 
-* WIRE CAPACITANCE ESTIMATES
-cw_rf rf gnd 5f
-cw_emit emit gnd 3f
-cw_coll coll gnd 10f
-cw_cell cell gnd 5f
-cw_la la gnd 3f
-cw_lb lb gnd 3f
-cw_out out gnd 5f
 .ends lp60_core

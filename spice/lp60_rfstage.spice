@@ -12,4 +12,14 @@ xl2 la lb lp60_inductor l=122p
 xwire_emit emit_wire gnd lp60_wire len=20   ; Q1 emitter to ground, 20 um, 10 pH
 xwire_base2 base2 vb2 lp60_wire len=10      ; Q2 base to its decoupling cap, 10 um, 5 pH
 xwire_cell coll cell lp60_wire len=20       ; collector to switch cell, 20 um, 10 pH
+
+* WIRE CAPACITANCE ESTIMATES
+* These stand for the core's wiring until the core is drawn and extracted.
+cw_rf rf gnd 5f
+cw_emit emit gnd 3f
+cw_coll coll gnd 10f
+cw_cell cell gnd 5f
+cw_la la gnd 3f
+cw_lb lb gnd 3f
+cw_out rf_out gnd 5f
 .ends lp60_rfstage

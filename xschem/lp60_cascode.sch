@@ -4,34 +4,45 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 0 0 0 0 {name=p1 lab=rf}
-C {iopin.sym} 0 40 0 0 {name=p2 lab=emit}
-C {iopin.sym} 0 80 0 0 {name=p3 lab=coll}
-C {iopin.sym} 0 120 0 0 {name=p4 lab=vb1}
-C {iopin.sym} 0 160 0 0 {name=p5 lab=base2}
-C {iopin.sym} 0 200 0 0 {name=p6 lab=vb2}
-C {iopin.sym} 0 240 0 0 {name=p7 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=Cin model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 170 0 0 {name=l1 lab=rf}
-C {lab_pin.sym} 200 230 0 0 {name=l2 lab=base1}
-T {DC block, part of input match} 130 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 200 0 0 {name=R1 w=1e-6 l=7.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 170 0 0 {name=l3 lab=vb1}
-C {lab_pin.sym} 320 230 0 0 {name=l4 lab=base1}
-T {2 kohm, base node RC about 1.1 ns} 260 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 500 200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 520 170 0 0 {name=l5 lab=mid}
-C {lab_pin.sym} 480 200 0 0 {name=l6 lab=base1}
-C {lab_pin.sym} 520 230 0 0 {name=l7 lab=emit}
-C {lab_pin.sym} 520 200 0 0 {name=l8 lab=gnd}
-T {Nx=3, fT peaks near 6 mA at VCE 0.7 V} 440 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=coll}
-C {lab_pin.sym} 480 0 0 0 {name=l10 lab=base2}
-C {lab_pin.sym} 520 30 0 0 {name=l11 lab=mid}
-C {lab_pin.sym} 520 0 0 0 {name=l12 lab=gnd}
-T {Nx=3, same density as Q1} 440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=Cdec model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=l13 lab=vb2}
-C {lab_pin.sym} 700 30 0 0 {name=l14 lab=gnd}
-T {1.5 pF, Q2 base AC ground} 640 50 0 0 0.2 0.2 {}
+T {DC block,
+part of input match} 180 185 0 0 0.2 0.2 {}
+T {2 kohm base feed,
+base node RC 1.1 ns} 325 25 0 0 0.2 0.2 {}
+T {Nx=3, fT peaks near 6 mA
+at VCE 0.7 V} 700 180 0 0 0.2 0.2 {}
+T {Nx=3, same density as Q1} 700 -20 0 0 0.2 0.2 {}
+T {1.5 pF, Q2 base AC ground} 420 -95 0 0 0.2 0.2 {}
+N 160 160 270 160 {}
+N 330 160 460 160 {}
+N 460 160 580 160 {}
+N 460 90 460 160 {}
+N 160 0 460 0 {}
+N 460 0 460 30 {}
+N 620 -10 620 60 {}
+N 620 60 620 130 {}
+N 620 190 620 230 {}
+N 620 230 840 230 {}
+N 620 -70 620 -120 {}
+N 620 -120 840 -120 {}
+N 160 -40 580 -40 {}
+N 160 -160 400 -160 {}
+N 400 -100 400 -80 {}
+N 160 -80 400 -80 {}
+N 620 160 680 160 {}
+N 620 -40 680 -40 {}
+C {iopin.sym} 160 160 0 1 {name=p1 lab=rf}
+C {iopin.sym} 840 230 0 0 {name=p2 lab=emit}
+C {iopin.sym} 840 -120 0 0 {name=p3 lab=coll}
+C {iopin.sym} 160 0 0 1 {name=p4 lab=vb1}
+C {iopin.sym} 160 -40 0 1 {name=p5 lab=base2}
+C {iopin.sym} 160 -160 0 1 {name=p6 lab=vb2}
+C {iopin.sym} 160 -80 0 1 {name=p7 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 300 160 3 0 {name=Cin model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 460 60 0 0 {name=R1 w=1e-6 l=7.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 600 160 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 600 -40 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/cap_cmim.sym} 400 -130 0 0 {name=Cdec model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {lab_wire.sym} 460 160 0 0 {name=l1 lab=base1}
+C {lab_wire.sym} 620 60 0 0 {name=l2 lab=mid}
+C {lab_pin.sym} 680 160 2 0 {name=l3 lab=gnd}
+C {lab_pin.sym} 680 -40 2 0 {name=l4 lab=gnd}
