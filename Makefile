@@ -34,6 +34,16 @@ build/netlist/lp60_selftest_gates.spice: rtl/lp60_selftest.sv flow/lp60_selftest
 clean:
 	rm -rf build
 
+# CROSSINGS: each block's shortest bench once at the crossings of the ranges, outside CI
+.PHONY: crossings
+
+CROSSINGS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
+
+crossings: all
+	signoff sim crossings/labpulse60_crossings.toml sp edge vce wake startup det pd --corner $(CROSSINGS) \
+	    --samples 0 --out build/crossings
+	cat build/crossings/spec/table.md
+
 # TESTS: the Python measurements, then every signoff configuration, whole
 .PHONY: test pytest signoff-run
 

@@ -34,6 +34,7 @@ rload rf_out 0 50
 .option xtrtol=7
 
 .control
+set num_threads=1
 save v(rf_out) v(rf_emf) v(data)
 * Steps follow the local truncation error: large through the wake-up, about two a
 * picosecond once the tone is on.

@@ -22,6 +22,7 @@ cw_la la 0 3f
 cw_lb lb 0 3f
 
 .control
+set num_threads=1
 ac lin 81 40e9 80e9
 let z = v(probe)
 let r_parallel = 1/real(1/z)

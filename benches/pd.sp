@@ -27,6 +27,7 @@ xmacro rf_in rf_out data pd st_clk st_rst_n st_start st_done st_pass vdd vddl 0 
 rload rf_out 0 50
 
 .control
+set num_threads=1
 save i(vdd) i(vddl)
 * Taken from a transient, because ngspice would silently turn a failed operating point into
 * a transient one and leave the self-biased reference in whichever state it found.

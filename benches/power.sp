@@ -36,6 +36,7 @@ rload rf_out 0 50
 .option xtrtol=7
 
 .control
+set num_threads=1
 save i(vdd) i(vddl) v(vdd) v(vddl)
 tran 10p 70n 50n
 * ten data periods, from one rising data edge to another

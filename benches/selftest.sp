@@ -12,11 +12,11 @@ vpd_level pd_level 0 {vddl}
 xpd_buffer pd pd_level vddl 0 sg13g2_buf_4
 vdata_level data_level 0 0
 xdata_buffer data data_level vddl 0 sg13g2_buf_4
-vclk_level clk_level 0 pulse(0 {vddl} 2n 50p 50p 1.95n 4n)
+vclk_level clk_level 0 pulse(0 {vddl} 0.5n 50p 50p 1.95n 4n)
 xclk_buffer st_clk clk_level vddl 0 sg13g2_buf_4
-vrst_level rst_level 0 pwl(0 0 3n 0 3.05n {vddl})
+vrst_level rst_level 0 pwl(0 0 1n 0 1.05n {vddl})
 xrst_buffer st_rst_n rst_level vddl 0 sg13g2_buf_4
-vstart_level start_level 0 pwl(0 0 7n 0 7.05n {vddl})
+vstart_level start_level 0 pwl(0 0 1.5n 0 1.55n {vddl})
 xstart_buffer st_start start_level vddl 0 sg13g2_buf_4
 
 * MACRO, -15 DBM CW SOURCE, 50 OHM LOAD
@@ -31,10 +31,11 @@ rload rf_out 0 50
 .option xtrtol=7
 
 .control
+set num_threads=1
 save v(st_done) v(st_pass) v(xmacro.det) v(xmacro.rep) v(xmacro.cmp_out) v(xmacro.test_en)
-tran 10p 250n
-meas tran done_v find v(st_done) at=249n
-meas tran pass_v find v(st_pass) at=249n
+tran 10p 179n
+meas tran done_v find v(st_done) at=178.5n
+meas tran pass_v find v(st_pass) at=178.5n
 meas tran t_done when v(st_done)=0.5 rise=1
 let pass = (done_v gt 0.5) * (pass_v gt 0.5)
 print pass

@@ -4,6 +4,9 @@ labpulse60 RF stage S-parameters, both data states
 .include spice/lp60_core.spice
 .include spice/lp60_rfstage.spice
 .include sg13g2_stdcell.spice
+.include build/netlist/lp60_bias.spice
+.include build/netlist/lp60_driver.spice
+.include build/netlist/lp60_comparator.spice
 .param state=1
 
 * SUPPLIES
@@ -16,14 +19,17 @@ xsource data level vddl 0 sg13g2_buf_4
 xdriver data 0 0 0 0 gate pd_l vddl 0 lp60_driver
 
 * BIAS
-xbias pd_l vb1 vb2 det_base det_sink vddl vdd vddl 0 lp60_bias
+xbias pd_l vb1 det_base det_sink icmp vdd vddl 0 lp60_bias
+xcomparator det rep icmp pd_l decision vddl 0 lp60_comparator
+xload decision_buffered decision vddl 0 sg13g2_buf_1
 
 * STAGE AND PORTS
-xstage rf_in rf_out gate vb1 vb2 det_base det_sink det rep vdd 0 lp60_rfstage
+xstage rf_in rf_out gate vb1 det_base det_sink det rep vdd 0 lp60_rfstage
 v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
+set num_threads=1
 op
 let vce_q1 = v(xstage.xcore.xcascode.mid) - v(xstage.emit)
 let vce_q2 = v(xstage.coll) - v(xstage.xcore.xcascode.mid)

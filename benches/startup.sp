@@ -1,39 +1,43 @@
-start-up of the reference with the supplies ramped and power-down held low
+start-up of the reference with the supplies ramped and power-down held low, then a dip of vdd
 .include spice/lp60_inductor.spice
 .include spice/lp60_wire.spice
+.include spice/lp60_core.spice
+.include spice/lp60_rfstage.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES RAMPED FROM ZERO
-vsup vdd 0 pwl(0 0 100n 0 1.1u {vdd})
+* vdd dips to 0.5 V for 200 ns once the reference runs, long enough for it to collapse,
+* so the start-up branch must kick it again with pd still low.
+vsup vdd 0 pwl(0 0 100n 0 1.1u {vdd} 1.5u {vdd} 1.52u 0.5 1.72u 0.5 1.74u {vdd})
 vsupl vddl 0 pwl(0 0 100n 0 1.1u {vddl})
 
-* POWER-DOWN PIN HELD LOW
-vpdin pd_in 0 0
-xpd pd_l pd_in vddl 0 sg13g2_buf_4
+* PINS THROUGH KIT BUFFERS
+* The pin buffers sit on vddl, so their outputs rise with the ramp and pd stays low.
+vpd_level pd_level 0 0
+xpd_buffer pd pd_level vddl 0 sg13g2_buf_4
+vdata_level data_level 0 0
+xdata_buffer data data_level vddl 0 sg13g2_buf_4
 
-* BIAS
-xbias pd_l vb1 vb2 det_base det_sink icmp vdd vddl 0 lp60_bias
-
-* CASCODE WITH ITS LOADS
-xcascode rf emit coll vb1 base2 vb2 0 lp60_cascode
-xlb rf_in rf lp60_inductor l=180p
-rterm rf_in 0 50
-xle emit emit_wire lp60_inductor l=15p
-xwire_emit emit_wire emit_sense lp60_wire len=20
-vsense emit_sense 0 0
-xlc vdd coll lp60_inductor l=600p
-xwire_base2 base2 vb2 lp60_wire len=10
-
-* DETECTORS AND COMPARATOR ON THE BIAS
-xdet coll det_base det_sink det vdd 0 lp60_detector
-xrep vdd det_base det_sink rep vdd 0 lp60_detector
-xcmp det rep icmp pd_l decision vddl 0 lp60_comparator
+* MACRO WITHOUT THE SEQUENCER, NO RF
+xdriver data pd 0 0 0 gate pd_l vddl 0 lp60_driver
+xbias pd_l vb1 det_base det_sink icmp vdd vddl 0 lp60_bias
+rsource rf_in 0 50
+xstage rf_in rf_out gate vb1 det_base det_sink det rep vdd 0 lp60_rfstage
+rload rf_out 0 50
+xcomparator det rep icmp pd_l decision vddl 0 lp60_comparator
+xload decision_buffered decision vddl 0 sg13g2_buf_1
 
 .control
-save i(vsense)
-tran 1n 1.4u 0 1n
-meas tran ic avg i(vsense) from=1.3u to=1.4u
+set num_threads=1
+* Q1's current is read as the current of its emitter inductor, which carries it all at DC.
+save l.xstage.xle.l1#branch
+tran 1n 2.3u 0 1n
+meas tran ic avg l.xstage.xle.l1#branch from=1.4u to=1.5u
+meas tran ic_in avg l.xstage.xle.l1#branch from=1.65u to=1.7u
+meas tran ic_dip avg l.xstage.xle.l1#branch from=2.2u to=2.3u
 let ic_ma = ic*1000
-print ic_ma
+let ic_during_dip_ma = ic_in*1000
+let ic_after_dip_ma = ic_dip*1000
+print ic_ma ic_during_dip_ma ic_after_dip_ma
 .endc
 .end

@@ -2,11 +2,11 @@
 `timescale 1ps / 1ps
 
 module lp60_selftest #(
-    parameter int SETTLE_CYCLES = 20,  // wake-up limit plus detector settling
-    parameter int OFF_CYCLES    = 4,
-    parameter int ON_CYCLES     = 8,
+    parameter int SETTLE_CYCLES = 15,  // wake-up limit plus detector settling
+    parameter int OFF_CYCLES    = 2,
+    parameter int ON_CYCLES     = 4,
     parameter int PD_CYCLES     = 4,
-    parameter int WAKE_CYCLES   = 20   // wake-up limit plus detector settling
+    parameter int WAKE_CYCLES   = 16   // wake-up limit plus detector settling
 ) (
     input  logic st_clk,
     input  logic st_rst_n,

@@ -6,10 +6,10 @@
 .subckt lp60_modulator rf_in rf_out data pd st_clk st_rst_n st_start st_done st_pass vdd vddl gnd
 
 * RF PATH
-xrf rf_in rf_out gate vb1 vb2 det_base det_sink det rep vdd gnd lp60_rfstage
+xrf rf_in rf_out gate vb1 det_base det_sink det rep vdd gnd lp60_rfstage
 
 * BIAS
-xbias pd_l vb1 vb2 det_base det_sink icmp vdd vddl gnd lp60_bias
+xbias pd_l vb1 det_base det_sink icmp vdd vddl gnd lp60_bias
 
 * DRIVER AND SELECT
 xdriver data pd data_test pd_test test_en gate pd_l vddl gnd lp60_driver

@@ -5,10 +5,9 @@ V {}
 S {}
 E {}
 C {iopin.sym} 0 250 0 1 {name=p1 lab=pd_l}
-C {iopin.sym} 5000 250 0 0 {name=p2 lab=vb1}
-C {iopin.sym} 5900 640 0 0 {name=p3 lab=vb2}
-C {iopin.sym} 6120 140 0 0 {name=p4 lab=det_base}
-C {iopin.sym} 4560 400 0 0 {name=p5 lab=det_sink}
+C {iopin.sym} 7420 250 0 0 {name=p2 lab=vb1}
+C {iopin.sym} 6480 140 0 0 {name=p4 lab=det_base}
+C {iopin.sym} 6000 400 0 0 {name=p5 lab=det_sink}
 C {iopin.sym} 4280 620 0 0 {name=p6 lab=icmp}
 C {iopin.sym} 0 0 0 1 {name=p7 lab=vdd}
 C {iopin.sym} 0 100 0 1 {name=p8 lab=vddl}
@@ -22,18 +21,20 @@ N 960 0 2140 0 {}
 N 2140 0 2340 0 {}
 N 2340 0 2660 0 {}
 N 2660 0 4000 0 {}
-N 4000 0 4440 0 {}
-N 4440 0 4900 0 {}
-N 4900 0 5300 0 {}
-N 5300 0 5620 0 {}
-N 5620 0 5820 0 {}
-N 5820 0 6040 0 {}
+N 4000 0 4640 0 {}
+N 4640 0 5260 0 {}
+N 5260 0 5460 0 {}
+N 5460 0 5660 0 {}
+N 5660 0 5880 0 {}
+N 5880 0 6400 0 {}
+N 6400 0 7180 0 {}
 
 N 0 820 160 820 {}
 N 160 820 320 820 {}
 N 320 820 540 820 {}
 N 540 820 760 820 {}
-N 760 820 960 820 {}
+N 760 820 850 820 {}
+N 850 820 960 820 {}
 N 960 820 1220 820 {}
 N 1220 820 1680 820 {}
 N 1680 820 1780 820 {}
@@ -43,16 +44,16 @@ N 2020 820 3640 820 {}
 N 3640 820 3880 820 {}
 N 3880 820 4000 820 {}
 N 4000 820 4200 820 {}
-N 4200 820 4440 820 {}
-N 4440 820 4760 820 {}
-N 4760 820 4900 820 {}
-N 4900 820 5020 820 {}
-N 5020 820 5180 820 {}
-N 5180 820 5300 820 {}
-N 5300 820 5400 820 {}
-N 5400 820 5520 820 {}
-N 5520 820 5620 820 {}
-N 5620 820 5820 820 {}
+N 4200 820 4500 820 {}
+N 4500 820 4640 820 {}
+N 4640 820 4760 820 {}
+N 4760 820 4960 820 {}
+N 4960 820 5120 820 {}
+N 5120 820 5260 820 {}
+N 5260 820 5460 820 {}
+N 5460 820 5880 820 {}
+N 5880 820 7040 820 {}
+N 7040 820 7180 820 {}
 
 T {LEVEL SHIFTER} 200 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 160 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -108,8 +109,10 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 740 60 0 0 {name=MS1 l=0.5u w=0.5u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_nmos.sym} 740 200 0 0 {name=MS6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 60 0 0 {name=MS2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 200 0 0 {name=MS3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 830 420 0 0 {name=MS9 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 60 0 0 {name=l5 lab=pg}
 C {lab_pin.sym} 720 200 0 0 {name=l6 lab=off_h}
+C {lab_pin.sym} 810 420 0 0 {name=l69 lab=en_l}
 C {lab_wire.sym} 900 130 0 0 {name=l7 lab=sense}
 C {lab_wire.sym} 1090 110 0 0 {name=l8 lab=kick}
 N 760 0 760 30 {}
@@ -123,6 +126,11 @@ N 900 60 900 130 {}
 N 900 130 900 200 {}
 N 900 60 920 60 {}
 N 900 200 920 200 {}
+N 900 200 900 350 {}
+N 900 350 850 350 {}
+N 850 350 850 390 {}
+N 850 420 850 450 {}
+N 850 450 850 820 {}
 N 760 200 760 230 {}
 N 760 230 760 820 {}
 N 960 200 960 230 {}
@@ -137,8 +145,11 @@ N 1560 110 1560 360 {}
 N 1500 360 1560 360 {}
 T {senses reference
 current} 770 96 0 0 0.2 0.2 {}
-T {re-arms start-up} 770 245 0 0 0.2 0.2 {}
+T {clears sense
+in power-down} 770 245 0 0 0.2 0.2 {}
 T {sense inverter} 970 245 0 0 0.2 0.2 {}
+T {weak pull-down,
+re-arms start-up} 860 465 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MS5 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 360 0 1 {name=MS4 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -493,186 +504,217 @@ T {power-down clamp} 3890 645 0 0 0.2 0.2 {}
 T {sink diode and
 comparator bias sink} 4020 770 0 0 0.2 0.2 {}
 
-T {DETECTOR SINK} 4340 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4420 60 0 0 {name=MP4 l=0.5u w=3.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4560 220 0 0 {name=MDS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4420 560 0 0 {name=MDS l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4420 680 0 0 {name=MDS2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4400 60 0 0 {name=l49 lab=pg}
-C {lab_pin.sym} 4540 220 0 0 {name=l50 lab=en_l}
-C {lab_pin.sym} 4580 150 0 1 {name=l51 lab=vddl}
-C {lab_pin.sym} 4540 560 0 1 {name=l52 lab=gnd}
-C {lab_pin.sym} 4400 680 0 0 {name=l53 lab=en_l}
-C {lab_wire.sym} 4440 620 0 0 {name=l54 lab=dss}
-N 4440 0 4440 30 {}
-N 4440 30 4440 60 {}
-N 4440 90 4440 300 {}
-N 4440 300 4440 400 {}
-N 4440 400 4440 480 {}
-N 4440 480 4440 530 {}
-N 4440 400 4560 400 {}
-N 4580 150 4580 190 {}
-N 4580 190 4580 220 {}
-N 4580 250 4580 300 {}
-N 4440 300 4580 300 {}
-N 4400 560 4380 560 {}
-N 4380 560 4380 480 {}
-N 4380 480 4440 480 {}
-N 4440 560 4540 560 {}
-N 4440 590 4440 620 {}
-N 4440 620 4440 650 {}
-N 4440 680 4440 710 {}
-N 4440 710 4440 820 {}
-T {mirror unit, 10 uA} 4450 100 0 0 0.2 0.2 {}
-T {holds sinks on
-in power-down} 4590 260 0 0 0.2 0.2 {}
-T {copy of
-detector sink} 4540 610 0 0 0.2 0.2 {}
-T {opens diode
-in power-down} 4540 690 0 0 0.2 0.2 {}
-
-T {VB1} 4820 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4880 60 0 0 {name=MP1 l=0.5u w=46.8u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4740 520 0 0 {name=MX3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 4880 680 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 4900 790 0 1 {name=RD w=2u l=12u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4860 60 0 0 {name=l55 lab=pg}
-C {lab_pin.sym} 4720 520 0 0 {name=l56 lab=off_h}
-C {lab_pin.sym} 4960 680 0 1 {name=l57 lab=gnd}
-C {lab_wire.sym} 4900 740 0 0 {name=l58 lab=nd}
-N 4900 0 4900 30 {}
-N 4900 30 4900 60 {}
-N 4900 90 4900 250 {}
-N 4900 250 4900 330 {}
-N 4900 330 4900 460 {}
-N 4900 460 4900 620 {}
-N 4900 620 4900 650 {}
-N 4900 250 5000 250 {}
-N 4760 490 4760 460 {}
-N 4760 460 4900 460 {}
-N 4760 520 4760 550 {}
-N 4760 550 4760 820 {}
-N 4860 680 4840 680 {}
-N 4840 680 4840 620 {}
-N 4840 620 4900 620 {}
-N 4900 680 4960 680 {}
-N 4900 710 4900 740 {}
-N 4900 740 4900 760 {}
-T {PTAT part of vb1 current} 4910 100 0 0 0.2 0.2 {}
-T {power-down clamp} 4770 565 0 0 0.2 0.2 {}
-T {diode, 1/3
-of Q1 area} 4915 590 0 0 0.2 0.2 {}
-T {sets 6 mA
-in hot Q1} 4915 765 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/npn13G2.sym} 5040 420 0 1 {name=QW1 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 5200 420 0 1 {name=QW2 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5280 60 0 0 {name=MP6 l=0.5u w=7.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 5280 680 0 0 {name=QW model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 5400 790 0 0 {name=R3 w=1u l=170u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5260 60 0 0 {name=l59 lab=pg}
-C {lab_wire.sym} 5300 370 0 0 {name=l60 lab=ctat}
-N 4900 330 5020 330 {}
-N 5020 330 5180 330 {}
-N 5020 390 5020 330 {}
-N 5180 390 5180 330 {}
-N 5060 420 5060 370 {}
-N 5220 420 5220 370 {}
-N 5060 370 5220 370 {}
-N 5220 370 5300 370 {}
-N 5020 420 5020 450 {}
-N 5020 450 5020 820 {}
-N 5180 420 5180 450 {}
-N 5180 450 5180 820 {}
-N 5300 0 5300 30 {}
-N 5300 30 5300 60 {}
-N 5300 90 5300 370 {}
-N 5300 370 5300 560 {}
-N 5300 560 5300 620 {}
-N 5300 620 5300 650 {}
-N 5260 680 5240 680 {}
-N 5240 680 5240 620 {}
-N 5240 620 5300 620 {}
-N 5300 680 5300 710 {}
-N 5300 710 5300 820 {}
-N 5300 560 5400 560 {}
-N 5400 560 5400 760 {}
-T {subtract QW
-current} 5060 470 0 0 0.2 0.2 {}
-T {two mirror units} 5310 100 0 0 0.2 0.2 {}
+T {FLAT CURRENT} 4520 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4620 60 0 0 {name=MP6 l=1u w=21u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4480 520 0 0 {name=MX8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 4620 680 0 0 {name=QW model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 4760 790 0 0 {name=R3 w=0.5e-6 l=95u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 4940 680 0 0 {name=QWX model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4600 60 0 0 {name=l49 lab=pg}
+C {lab_pin.sym} 4460 520 0 0 {name=l50 lab=off_h}
+C {lab_wire.sym} 4760 580 0 0 {name=l51 lab=ctat}
+N 4640 0 4640 30 {}
+N 4640 30 4640 60 {}
+N 4640 90 4640 460 {}
+N 4640 460 4640 580 {}
+N 4640 580 4640 620 {}
+N 4640 620 4640 650 {}
+N 4500 490 4500 460 {}
+N 4500 460 4640 460 {}
+N 4500 520 4500 550 {}
+N 4500 550 4500 820 {}
+N 4600 680 4580 680 {}
+N 4580 680 4580 620 {}
+N 4580 620 4640 620 {}
+N 4640 680 4640 710 {}
+N 4640 710 4640 820 {}
+N 4640 580 4760 580 {}
+N 4760 580 4920 580 {}
+N 4760 580 4760 760 {}
+N 4920 580 4920 680 {}
+N 4960 680 4960 710 {}
+N 4960 710 4960 820 {}
+T {feeds the
+CTAT branch} 4650 100 0 0 0.2 0.2 {}
+T {power-down clamp} 4510 565 0 0 0.2 0.2 {}
 T {PTAT less
-VBE/R3} 5230 560 0 0 0.2 0.2 {}
-T {sets CTAT share
-of vb1 current} 5410 700 0 0 0.2 0.2 {}
+VBE/R3} 4650 725 0 0 0.2 0.2 {}
+T {VBE/R3,
+about 12 uA} 4770 690 0 0 0.2 0.2 {}
+T {pulls PTAT less
+CTAT out of n3} 4970 725 0 0 0.2 0.2 {}
 
-T {VB2} 5640 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5600 60 0 0 {name=MP2 l=0.5u w=3.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5500 520 0 0 {name=MX4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5640 730 0 1 {name=MN2D l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5800 730 0 0 {name=MN2 l=1u w=28u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 5820 540 0 0 {name=RVB2 w=4u l=22u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5580 60 0 0 {name=l61 lab=pg}
-C {lab_pin.sym} 5480 520 0 0 {name=l62 lab=off_h}
-C {lab_wire.sym} 5620 460 0 0 {name=l63 lab=n2}
-N 5620 0 5620 30 {}
-N 5620 30 5620 60 {}
-N 5620 90 5620 460 {}
-N 5620 460 5620 660 {}
-N 5620 660 5620 700 {}
-N 5520 490 5520 460 {}
-N 5520 460 5620 460 {}
-N 5520 520 5520 550 {}
-N 5520 550 5520 820 {}
-N 5660 730 5680 730 {}
-N 5680 730 5780 730 {}
-N 5680 730 5680 660 {}
-N 5620 660 5680 660 {}
-N 5620 730 5620 760 {}
-N 5620 760 5620 820 {}
-N 5820 730 5820 760 {}
-N 5820 760 5820 820 {}
-N 5820 0 5820 510 {}
-N 5820 570 5820 640 {}
-N 5820 640 5820 700 {}
-N 5820 640 5900 640 {}
-T {mirror unit, 10 uA} 5630 100 0 0 0.2 0.2 {}
-T {power-down
-clamp} 5530 565 0 0 0.2 0.2 {}
-T {0.22 V drop,
-RC under 3 ns} 5720 520 0 0 0.2 0.2 {}
-T {MN2D sink diode
-MN2 vb2 sink, 14x} 5640 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5240 60 0 0 {name=MP7 l=1u w=25.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5100 520 0 0 {name=MX9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5280 730 0 1 {name=MN3D l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 60 0 0 {name=l52 lab=pg}
+C {lab_pin.sym} 5080 520 0 0 {name=l53 lab=off_h}
+C {lab_wire.sym} 5260 460 0 0 {name=l54 lab=n3}
+N 5260 0 5260 30 {}
+N 5260 30 5260 60 {}
+N 5260 90 5260 460 {}
+N 5260 460 5260 660 {}
+N 5260 660 5260 700 {}
+N 4960 650 4960 460 {}
+N 4960 460 5120 460 {}
+N 5120 460 5260 460 {}
+N 5120 490 5120 460 {}
+N 5120 520 5120 550 {}
+N 5120 550 5120 820 {}
+N 5260 730 5260 760 {}
+N 5260 760 5260 820 {}
+T {PTAT share
+into n3} 5270 100 0 0 0.2 0.2 {}
+T {power-down clamp} 5130 565 0 0 0.2 0.2 {}
+T {20 uA, flat
+within 2%} 5140 775 0 0 0.2 0.2 {}
 
-T {DETECTOR BASE} 5960 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6020 60 0 0 {name=MP3 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5920 300 0 0 {name=MX5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 6040 220 0 0 {name=R2 w=2u l=178u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 6020 460 0 0 {name=QDB model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 6000 60 0 0 {name=l64 lab=pg}
-C {lab_pin.sym} 5900 300 0 0 {name=l65 lab=off_h}
-C {lab_pin.sym} 5940 360 0 0 {name=l66 lab=gnd}
-C {lab_pin.sym} 6040 520 0 0 {name=l67 lab=gnd}
-C {lab_wire.sym} 6040 400 0 0 {name=l68 lab=dbd}
-N 6040 0 6040 30 {}
-N 6040 30 6040 60 {}
-N 6040 90 6040 140 {}
-N 6040 140 6040 170 {}
-N 6040 170 6040 190 {}
-N 6040 140 6120 140 {}
-N 5940 270 5940 170 {}
-N 5940 170 6040 170 {}
-N 5940 300 5940 330 {}
-N 5940 330 5940 360 {}
-N 6040 250 6040 400 {}
-N 6040 400 6040 430 {}
-N 6000 460 5980 460 {}
-N 5980 460 5980 400 {}
-N 5980 400 6040 400 {}
-N 6040 460 6040 490 {}
-N 6040 490 6040 520 {}
-T {10 uA, long
-for matching} 6050 100 0 0 0.2 0.2 {}
+T {SCALING} 5400 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5440 730 0 0 {name=MNQ l=1u w=21.8u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5440 60 0 0 {name=MPQ l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5640 60 0 0 {name=MX6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 60 0 0 {name=l70 lab=off_b}
+C {lab_wire.sym} 5460 150 0 0 {name=l71 lab=pq}
+N 5300 730 5320 730 {}
+N 5320 730 5420 730 {}
+N 5320 730 5320 660 {}
+N 5320 660 5260 660 {}
+N 5460 730 5460 760 {}
+N 5460 760 5460 820 {}
+N 5460 0 5460 30 {}
+N 5460 30 5460 60 {}
+N 5420 60 5400 60 {}
+N 5400 60 5400 120 {}
+N 5400 120 5460 120 {}
+N 5460 90 5460 120 {}
+N 5460 120 5460 150 {}
+N 5460 150 5460 700 {}
+N 5660 0 5660 30 {}
+N 5660 30 5660 60 {}
+N 5660 90 5660 150 {}
+N 5660 150 5460 150 {}
+T {about 110 uA} 5470 100 0 0 0.2 0.2 {}
+T {power-down clamp} 5670 100 0 0 0.2 0.2 {}
+T {fingers matched
+to MN3D} 5470 775 0 0 0.2 0.2 {}
+
+T {DETECTOR SINK} 5780 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5860 60 0 0 {name=MP4 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 220 0 0 {name=MDS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5860 560 0 0 {name=MDS l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5860 680 0 0 {name=MDS2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5840 60 0 0 {name=l72 lab=pq}
+C {lab_pin.sym} 5980 220 0 0 {name=l73 lab=en_l}
+C {lab_pin.sym} 6020 150 0 1 {name=l74 lab=vddl}
+C {lab_pin.sym} 5980 560 0 1 {name=l75 lab=gnd}
+C {lab_pin.sym} 5840 680 0 0 {name=l76 lab=en_l}
+C {lab_wire.sym} 5880 620 0 0 {name=l77 lab=dss}
+N 5880 0 5880 30 {}
+N 5880 30 5880 60 {}
+N 5880 90 5880 300 {}
+N 5880 300 5880 400 {}
+N 5880 400 5880 480 {}
+N 5880 480 5880 530 {}
+N 5880 400 6000 400 {}
+N 6020 150 6020 190 {}
+N 6020 190 6020 220 {}
+N 6020 250 6020 300 {}
+N 5880 300 6020 300 {}
+N 5840 560 5820 560 {}
+N 5820 560 5820 480 {}
+N 5820 480 5880 480 {}
+N 5880 560 5980 560 {}
+N 5880 590 5880 620 {}
+N 5880 620 5880 650 {}
+N 5880 680 5880 710 {}
+N 5880 710 5880 820 {}
+T {flat 11 uA
+from pq} 5890 100 0 0 0.2 0.2 {}
+T {holds sinks on
+in power-down} 6030 260 0 0 0.2 0.2 {}
+T {copy of
+detector sink} 5980 610 0 0 0.2 0.2 {}
+T {opens diode
+in power-down} 5980 690 0 0 0.2 0.2 {}
+
+T {DETECTOR BASE} 6320 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6380 60 0 0 {name=MP3 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6280 300 0 0 {name=MX5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 6400 220 0 0 {name=R2 w=2u l=178u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 6380 460 0 0 {name=QDB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6360 60 0 0 {name=l64 lab=pq}
+C {lab_pin.sym} 6260 300 0 0 {name=l65 lab=off_h}
+C {lab_pin.sym} 6300 360 0 0 {name=l66 lab=gnd}
+C {lab_pin.sym} 6400 520 0 0 {name=l67 lab=gnd}
+C {lab_wire.sym} 6400 400 0 0 {name=l68 lab=dbd}
+N 6400 0 6400 30 {}
+N 6400 30 6400 60 {}
+N 6400 90 6400 140 {}
+N 6400 140 6400 170 {}
+N 6400 170 6400 190 {}
+N 6400 140 6480 140 {}
+N 6300 270 6300 170 {}
+N 6300 170 6400 170 {}
+N 6300 300 6300 330 {}
+N 6300 330 6300 360 {}
+N 6400 250 6400 400 {}
+N 6400 400 6400 430 {}
+N 6360 460 6340 460 {}
+N 6340 460 6340 400 {}
+N 6340 400 6400 400 {}
+N 6400 460 6400 490 {}
+N 6400 490 6400 520 {}
+T {flat 11 uA
+from pq} 6410 100 0 0 0.2 0.2 {}
 T {power-down
-clamp} 5840 330 0 0 0.2 0.2 {}
-T {0.22 V PTAT at 10 uA} 6170 200 0 0 0.2 0.2 {}
-T {matches detector follower} 6100 440 0 0 0.2 0.2 {}
+clamp} 6200 330 0 0 0.2 0.2 {}
+T {0.25 V at 11 uA} 6530 200 0 0 0.2 0.2 {}
+T {matches detector follower} 6460 440 0 0 0.2 0.2 {}
+
+T {VB1} 7080 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7160 60 0 0 {name=MP1 l=0.5u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7020 520 0 0 {name=MX3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 7200 740 0 1 {name=QD model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 7300 310 0 0 {name=RD1 w=1e-6 l=7.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 7300 390 0 0 {name=RD2 w=1e-6 l=7.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 7300 470 0 0 {name=RD3 w=1e-6 l=7.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 7300 550 0 0 {name=RD4 w=1e-6 l=7.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 7300 630 0 0 {name=RD5 w=1e-6 l=7.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 7300 710 0 0 {name=RD6 w=1e-6 l=7.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7140 60 0 0 {name=l55 lab=pq}
+C {lab_pin.sym} 7000 520 0 0 {name=l56 lab=off_h}
+C {lab_wire.sym} 7300 340 0 0 {name=l57 lab=rd1}
+C {lab_wire.sym} 7300 420 0 0 {name=l58 lab=rd2}
+C {lab_wire.sym} 7300 500 0 0 {name=l59 lab=rd3}
+C {lab_wire.sym} 7300 580 0 0 {name=l60 lab=rd4}
+C {lab_wire.sym} 7300 660 0 0 {name=l61 lab=rd5}
+C {lab_wire.sym} 7260 740 0 0 {name=l62 lab=bd}
+N 7180 0 7180 30 {}
+N 7180 30 7180 60 {}
+N 7180 90 7180 250 {}
+N 7180 250 7180 460 {}
+N 7180 460 7180 710 {}
+N 7180 250 7300 250 {}
+N 7300 250 7420 250 {}
+N 7040 490 7040 460 {}
+N 7040 460 7180 460 {}
+N 7040 520 7040 550 {}
+N 7040 550 7040 820 {}
+N 7300 250 7300 280 {}
+N 7300 340 7300 360 {}
+N 7300 420 7300 440 {}
+N 7300 500 7300 520 {}
+N 7300 580 7300 600 {}
+N 7300 660 7300 680 {}
+N 7300 740 7260 740 {}
+N 7260 740 7220 740 {}
+N 7180 740 7180 770 {}
+N 7180 770 7180 820 {}
+T {1 mA, ten
+times MPQ} 7190 100 0 0 0.2 0.2 {}
+T {power-down clamp} 7050 565 0 0 0.2 0.2 {}
+T {six copies of Q1 base R
+at 1/6 of its base current
+give the same drop} 7460 275 0 0 0.2 0.2 {}
+T {Q1 density
+at 1 mA} 7195 770 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ T {DC block,
 part of input match} 180 185 0 0 0.2 0.2 {}
 T {2 kohm base feed,
 base node RC 1.1 ns} 325 25 0 0 0.2 0.2 {}
-T {Nx=3, fT peaks near 6 mA
-at VCE 0.7 V} 700 180 0 0 0.2 0.2 {}
-T {Nx=3, same density as Q1} 700 -20 0 0 0.2 0.2 {}
+T {Nx=6, most gain at slow_hot,
+1 mA an emitter} 700 180 0 0 0.2 0.2 {}
+T {Nx=6, same density as Q1} 700 -20 0 0 0.2 0.2 {}
 T {1.5 pF, Q2 base AC ground} 420 -95 0 0 0.2 0.2 {}
 N 160 160 270 160 {}
 N 330 160 460 160 {}
@@ -39,8 +39,8 @@ C {iopin.sym} 160 -160 0 1 {name=p6 lab=vb2}
 C {iopin.sym} 160 -80 0 1 {name=p7 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 300 160 3 0 {name=Cin model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 460 60 0 0 {name=R1 w=1e-6 l=7.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 600 160 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=3}
-C {sg13g2_pr/npn13G2.sym} 600 -40 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 600 160 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=6}
+C {sg13g2_pr/npn13G2.sym} 600 -40 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=6}
 C {sg13g2_pr/cap_cmim.sym} 400 -130 0 0 {name=Cdec model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 460 160 0 0 {name=l1 lab=base1}
 C {lab_wire.sym} 620 60 0 0 {name=l2 lab=mid}

@@ -8,8 +8,8 @@ T {coupling, 3x base
 node capacitance} 420 -110 0 0 0.2 0.2 {}
 T {20 kohm base feed} 260 -100 0 0 0.2 0.2 {}
 T {follower rectifier} 470 30 0 0 0.2 0.2 {}
-T {drops 0.5 V,
-keeps VCE low} 505 -170 0 0 0.2 0.2 {}
+T {drops 0.2 V, collector
+0.3 V over base at DC} 505 -170 0 0 0.2 0.2 {}
 T {collector bypass} 880 -60 0 0 0.2 0.2 {}
 T {15 uA sink,
 1.5x bias copy} 470 160 0 0 0.2 0.2 {}
@@ -50,7 +50,7 @@ C {iopin.sym} 160 220 0 1 {name=p6 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 400 -30 0 0 {name=CC model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 240 -60 0 1 {name=RF w=0.5e-6 l=38e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QF model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 620 -150 0 0 {name=RC w=0.5e-6 l=96e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 -150 0 0 {name=RC w=0.5e-6 l=25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 760 -60 0 0 {name=CD model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=MS l=1u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 760 130 0 0 {name=CH model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
