@@ -7,7 +7,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 .PHONY: all netlists rtl gates clean
 
-all: netlists rtl gates
+all: netlists rtl gates layout
 
 netlists: $(NETLISTS)
 
@@ -58,3 +58,27 @@ signoff-run:
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
+
+# LAYOUT: the drawn core, its schematic netlist for LVS, and the committed picture
+.PHONY: layout layout-png
+
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_LEAVES := $(addprefix build/netlist/,lp60_cascode.spice lp60_switch_cell.spice lp60_detector.spice)
+
+layout: build/gds/lp60_core.gds build/netlist/lp60_core.spice
+
+build/gds/lp60_core.gds: layout/lp60_core.tcl layout/npn13g2.py layout/extblock.py
+	@mkdir -p build/gds
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/lp60_core.tcl > build/gds/lp60_core.log 2>&1 \
+	    || { tail -20 build/gds/lp60_core.log; exit 1; }
+	$(KLAYOUT_ENV) klayout -zz -rd gds=$@ -r layout/extblock.py
+
+build/netlist/lp60_core.spice: $(CORE_LEAVES) spice/lp60_core.spice
+	cat $^ > $@
+
+layout-png: doc/lp60_core_layout.png
+
+doc/lp60_core_layout.png: build/gds/lp60_core.gds layout/render.py
+	$(KLAYOUT_ENV) klayout -zz -rd gds=$< -rd png=$@ \
+	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/render.py

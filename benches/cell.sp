@@ -1,25 +1,29 @@
-labpulse60 switch cell impedance at 60 GHz, both data states
+labpulse60 switch cell impedance at 60 GHz, both data states, on the core
 .include spice/lp60_inductor.spice
 .include spice/lp60_wire.spice
+.include spice/lp60_core.spice
 .include sg13g2_stdcell.spice
 .param state=1
 
-* SUPPLY AND GATE DRIVE
+* SUPPLIES AND GATE DRIVE
+vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 vlevel level 0 {state*vddl}
 xsource data level vddl 0 sg13g2_buf_4
 xdriver data 0 0 0 0 gate pd_l vddl 0 lp60_driver
 
-* CELL WITH ITS WIRE AND L2 AS IN THE STAGE
-* The 1 Gohm resistor only gives the probe node a DC path.
+* CORE WITH THE CELL PORT DRIVEN THROUGH ITS WIRE
+* The cascode's collector is left on Lc and not joined to the cell, so the probe sees the
+* cell, its drawn wiring, L2 and the wire estimate alone. The 1 Gohm resistor only gives the
+* probe node a DC path.
 itest 0 probe dc 0 ac 1
 rdc probe 0 1g
 xwire probe cell lp60_wire len=20
-xcell cell la lb gate 0 lp60_switch_cell
-xl2 la lb lp60_inductor l=122p
-cw_cell cell 0 5f
-cw_la la 0 3f
-cw_lb lb 0 3f
+xcore rf emit coll cell la lb gate 0 base2 vdd 0 0 det rep out vdd 0 mid det_vdet rep_vdet lp60_core
+xl2 la lb lp60_inductor l=140p
+xlc vdd coll lp60_inductor l=460p
+rrf rf 0 50
+rout out 0 50
 
 .control
 set num_threads=1

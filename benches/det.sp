@@ -31,7 +31,7 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(det) v(rep) v(decision) v(vddl) v(xstage.xcore.xdetector.vdet) v(xstage.xcore.xreplica.vdet) v(xstage.xcore.xdetector.b) v(xstage.xcore.xreplica.b)
+save v(det) v(rep) v(decision) v(vddl) v(xstage.det_vdet) v(xstage.rep_vdet) v(det_base)
 tran 1p 9.5n 0 1p
 meas tran det_q avg v(det) from=1n to=2n
 meas tran rep_q avg v(rep) from=1n to=2n
@@ -44,12 +44,13 @@ meas tran out_on find v(decision) at=9.5n
 meas tran rail find v(vddl) at=9.5n
 
 * follower collector to base at DC, and the largest VCE with RF
-let vcb_det = v(xstage.xcore.xdetector.vdet) - v(xstage.xcore.xdetector.b)
-let vcb_rep = v(xstage.xcore.xreplica.vdet) - v(xstage.xcore.xreplica.b)
+* The base feed carries only the follower's base current, so each base sits on det_base at DC.
+let vcb_det = v(xstage.det_vdet) - v(det_base)
+let vcb_rep = v(xstage.rep_vdet) - v(det_base)
 meas tran vcb_det_dc avg vcb_det from=1n to=2n
 meas tran vcb_rep_dc avg vcb_rep from=1n to=2n
-let vce_det = v(xstage.xcore.xdetector.vdet) - v(det)
-let vce_rep = v(xstage.xcore.xreplica.vdet) - v(rep)
+let vce_det = v(xstage.det_vdet) - v(det)
+let vce_rep = v(xstage.rep_vdet) - v(rep)
 meas tran vce_det_max max vce_det
 meas tran vce_rep_max max vce_rep
 

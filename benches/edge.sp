@@ -28,11 +28,11 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(rf_out) v(data) v(rf_emf) v(xstage.coll) v(xstage.xcore.xcascode.mid) v(xstage.emit)
+save v(rf_out) v(data) v(rf_emf) v(xstage.coll) v(xstage.mid) v(xstage.emit)
 tran 0.4p 1.3n 0 0.4p
 write edge.raw v(rf_out) v(data)
-let vce_q1 = v(xstage.xcore.xcascode.mid) - v(xstage.emit)
-let vce_q2 = v(xstage.coll) - v(xstage.xcore.xcascode.mid)
+let vce_q1 = v(xstage.mid) - v(xstage.emit)
+let vce_q2 = v(xstage.coll) - v(xstage.mid)
 meas tran vce_q1_max max vce_q1
 meas tran vce_q2_max max vce_q2
 let vce_max = vce_q2_max

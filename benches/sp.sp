@@ -31,8 +31,8 @@ v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
 op
-let vce_q1 = v(xstage.xcore.xcascode.mid) - v(xstage.emit)
-let vce_q2 = v(xstage.coll) - v(xstage.xcore.xcascode.mid)
+let vce_q1 = v(xstage.mid) - v(xstage.emit)
+let vce_q2 = v(xstage.coll) - v(xstage.mid)
 let vce_max = vce_q2
 if vce_q1 > vce_q2
   let vce_max = vce_q1

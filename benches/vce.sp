@@ -29,13 +29,13 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(xstage.coll) v(xstage.xcore.xcascode.mid) v(xstage.emit) v(det) v(rep) v(xstage.xcore.xdetector.vdet) v(xstage.xcore.xreplica.vdet)
+save v(xstage.coll) v(xstage.mid) v(xstage.emit) v(det) v(rep) v(xstage.det_vdet) v(xstage.rep_vdet)
 * The detectors' hold caps settle in about 2 ns, so the peaks are taken over the last nanosecond.
 tran 1p 3n 0 1p
-let vce_q2 = v(xstage.coll) - v(xstage.xcore.xcascode.mid)
-let vce_q1 = v(xstage.xcore.xcascode.mid) - v(xstage.emit)
-let vce_det = v(xstage.xcore.xdetector.vdet) - v(det)
-let vce_rep = v(xstage.xcore.xreplica.vdet) - v(rep)
+let vce_q2 = v(xstage.coll) - v(xstage.mid)
+let vce_q1 = v(xstage.mid) - v(xstage.emit)
+let vce_det = v(xstage.det_vdet) - v(det)
+let vce_rep = v(xstage.rep_vdet) - v(rep)
 meas tran vce_q2_max max vce_q2 from=2n to=3n
 meas tran vce_q1_max max vce_q1 from=2n to=3n
 meas tran vce_det_max max vce_det from=2n to=3n

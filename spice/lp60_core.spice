@@ -1,7 +1,7 @@
-.subckt lp60_core rf emit coll cell la lb gate vb1 base2 vb2 det_base det_sink det rep out vdd gnd
+.subckt lp60_core rf emit coll cell la lb gate vb1 base2 vb2 det_base det_sink det rep out vdd gnd mid det_vdet rep_vdet
 
 * CASCODE AND SWITCH CELL
-xcascode rf emit coll vb1 base2 vb2 gnd lp60_cascode
+xcascode rf emit coll vb1 base2 vb2 gnd mid lp60_cascode
 xcell cell la lb gate gnd lp60_switch_cell
 
 * OUTPUT SERIES CAP
@@ -9,7 +9,7 @@ xcell cell la lb gate gnd lp60_switch_cell
 xcout coll out cap_cmim w=4.32e-6 l=4.32e-6 m=1
 
 * DETECTOR AND REPLICA
-xdetector coll det_base det_sink det vdd gnd lp60_detector
-xreplica vdd det_base det_sink rep vdd gnd lp60_detector
+xdetector coll det_base det_sink det vdd gnd det_vdet lp60_detector
+xreplica vdd det_base det_sink rep vdd gnd rep_vdet lp60_detector
 
 .ends lp60_core

@@ -30,6 +30,7 @@ N 400 -100 400 -80 {}
 N 160 -80 400 -80 {}
 N 620 160 680 160 {}
 N 620 -40 680 -40 {}
+N 620 60 840 60 {}
 C {iopin.sym} 160 160 0 1 {name=p1 lab=rf}
 C {iopin.sym} 840 230 0 0 {name=p2 lab=emit}
 C {iopin.sym} 840 -120 0 0 {name=p3 lab=coll}
@@ -37,6 +38,7 @@ C {iopin.sym} 160 0 0 1 {name=p4 lab=vb1}
 C {iopin.sym} 160 -40 0 1 {name=p5 lab=base2}
 C {iopin.sym} 160 -160 0 1 {name=p6 lab=vb2}
 C {iopin.sym} 160 -80 0 1 {name=p7 lab=gnd}
+C {iopin.sym} 840 60 0 0 {name=p8 lab=mid}
 C {sg13g2_pr/cap_cmim.sym} 300 160 3 0 {name=Cin model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 460 60 0 0 {name=R1 w=1e-6 l=7.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 600 160 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=6}

@@ -40,6 +40,7 @@ N 620 140 620 170 {}
 N 620 170 620 220 {}
 N 760 160 760 220 {}
 N 160 220 620 220 {}
+N 760 -90 880 -90 {}
 N 620 220 760 220 {}
 C {iopin.sym} 160 -160 0 1 {name=p1 lab=rf}
 C {iopin.sym} 160 -120 0 1 {name=p2 lab=base}
@@ -47,6 +48,7 @@ C {iopin.sym} 160 140 0 1 {name=p3 lab=sink}
 C {iopin.sym} 880 80 0 0 {name=p4 lab=out}
 C {iopin.sym} 160 -240 0 1 {name=p5 lab=vdd}
 C {iopin.sym} 160 220 0 1 {name=p6 lab=gnd}
+C {iopin.sym} 880 -90 0 0 {name=p7 lab=vdet}
 C {sg13g2_pr/cap_cmim.sym} 400 -30 0 0 {name=CC model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 240 -60 0 1 {name=RF w=0.5e-6 l=38e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QF model=npn13G2 spiceprefix=X Nx=1}

@@ -8,8 +8,8 @@ T {1 pF DC block,
 2.6 ohm at 60 GHz} 180 -25 0 0 0.2 0.2 {}
 T {10 kohm,
 holds la at 0 V} 335 120 0 0 0.2 0.2 {}
-T {Ron 8 ohm, Coff 48 fF
-sets the trap} 840 55 0 0 0.2 0.2 {}
+T {Ron 14 ohm, Coff 28 fF, with
+its drawn strips sets the trap} 840 55 0 0 0.2 0.2 {}
 T {5 fF, centres
 the off-state trap} 1010 55 0 0 0.2 0.2 {}
 T {10 kohm,
@@ -48,7 +48,7 @@ C {iopin.sym} 540 140 0 1 {name=p4 lab=gate}
 C {iopin.sym} 160 230 0 1 {name=p5 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 300 140 0 1 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 140 0 0 {name=M1 l=0.13u w=75u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 140 0 0 {name=M1 l=0.13u w=44u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1000 140 0 0 {name=C4 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1140 140 0 0 {name=R2 w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 620 170 0 0 {name=C5 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
