@@ -35,6 +35,7 @@ clean:
 	rm -rf build
 
 # CROSSINGS: each block's shortest bench once at the crossings of the ranges, outside CI
+# The vce bench has no row, so signoff run skips it; it runs here at the corners as well.
 .PHONY: crossings
 
 CROSSINGS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
@@ -42,6 +43,7 @@ CROSSINGS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
 crossings: all
 	signoff sim crossings/labpulse60_crossings.toml sp edge vce wake startup det pd --corner $(CROSSINGS) \
 	    --samples 0 --out build/crossings
+	signoff sim signoff/labpulse60.toml vce --corner typical,slow,slow_hot,fast --out build/crossings-vce
 	cat build/crossings/spec/table.md
 
 # TESTS: the Python measurements, then every signoff configuration, whole

@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any schematic was drawn, by reviewers who saw only the
 specification and the plan and worked concrete cases through it by hand. A second reading of
-the plan added one case on the self-test sequence (S1). Every finding below held for the plan
-and was fixed in it before design work, or in the first cut. No limit was eased.
+the plan added one case on the self-test sequence (S1). Every finding of those two readings
+held for the plan and was fixed in it before design work, or in the first cut. The first
+whole circuit was then reviewed with its netlists, benches and figures, and short benches were
+rerun at corners of the reviewer's own (V1 to V5 and the lesser points L1 to L4). No limit was
+eased.
 
 Each row names the test or run that covers it. A run named as ``signoff sim BENCH`` is the
 bench of ``signoff/labpulse60.toml`` at the corners given, and every bench row runs at every
@@ -126,3 +129,72 @@ corner of the locked configuration in CI (``signoff run``).
        (state SETTLE) before it samples OFF.
      - selftest bench (starts from pd high). The logic bench's stuck-on-switch case from pd
        high is not built yet and is listed in signoff/pending.
+   * - V1
+     - Gain 5.76 dB at ss, 1.71 V, 85 C with wcs passives and HBTs, under the 6 dB row. Q1 ran
+       at 3.8 mA there, and even at 6 mA the Nx = 3 stage peaked near 64 GHz at 5.75 dB.
+     - serious
+     - slow_hot joined the corners. Q1 is mirrored from a diode at its own current density
+       (Nx = 1 at 1 mA against Nx = 6 at 6 mA) fed by a temperature-flat mix of PTAT and
+       VBE/R currents, so Q1 stays within 20% of 6 mA. Nx = 6, Le 8 pH, Lb 140 pH, Q2's base
+       on vdd, and the on-state tank centred at 60 GHz at slow_hot.
+     - sp, edge and burst benches at slow_hot in CI (rows gain, main), startup bench Ic at
+       every corner, and ``make crossings`` for Ic at the crossings.
+   * - V2
+     - With the inductor loss as a series resistance taken out, Q2 peaked at 1.68 V with a
+       -10 dBm input at fast, over the 1.6 V of vce_max.
+     - serious
+     - lp60_inductor carries a spiral's series resistance (2.5 mohm per pH) and the rest of its
+       loss across the whole, Q = 12.00 at 60 GHz. Q2's base sits on vdd, so its DC VCE is its
+       own VBE.
+     - vce bench (-10 dBm CW, data high) at the four corners and at the crossings, slow and
+       cold with 1.89 V among them, by ``make crossings``. No row uses its figures, so
+       ``signoff run`` skips the bench and CI does not run it.
+   * - V3
+     - The det bench replaced the stage by sine sources behind 140 ohm, which bound neither
+       end of the real collector swing.
+     - serious
+     - The det bench runs lp60_rfstage with the real bias, driver and comparator behind a
+       50 ohm source at -15 dBm.
+     - det bench, 20 samples at every corner, rows detector_difference, comparator_decisions,
+       detector_quiescent_low and detector_quiescent_high.
+   * - V4
+     - The followers' collectors sat 0.04 to 0.35 V below their bases at DC (about 50 kohm of
+       rppd from vdd), so the detector saturated and stopped matching the replica.
+     - serious
+     - vdet drops 0.2 V from vdd (13 kohm at 15 uA), so the collector sits 0.45 V or more
+       above the base at DC, with VCE under 1.5 V.
+     - det bench prints vcb_min_v (least DC collector-base margin of both followers) and
+       vce_max at every corner.
+   * - V5
+     - The self-test bench took 34 minutes a corner.
+     - serious
+     - SETTLE 15, OFF 2, ON 4, PD 4 and WAKE 16 cycles (60 ns and 56 ns of analog settling
+       after the synchroniser, against the 50 ns wake limit), a shorter lead and tail, and
+       xtrtol = 10 with reltol = 2e-4 chosen by measurement.
+     - Run times recorded in the design notes from the CI run.
+   * - L1
+     - The lowest quiescent level at slow had a mean of 0.169 V and a sigma of 8.5 mV, so it
+       passed on its 20 seeds by chance.
+     - minor
+     - det_base and det_sink are fed from the temperature-flat current, so the quiescent mean
+       sits between 0.21 and 0.24 V at every corner.
+     - det bench with 20 samples at every corner; means and sigmas in the design notes.
+   * - L2
+     - The start-up branch's sense node had no pull-down while pd is low, so a reference that
+       collapses is not kicked again until pd toggles.
+     - minor
+     - MS9, a weak pull-down gated by en_l, re-arms the branch.
+     - startup bench: vdd dips to 0.5 V for 200 ns after the reference has started, and
+       ic_after_dip_ma is printed at every corner.
+   * - L3
+     - B1 of about 2e-4 at 1 GHz looked thin.
+     - minor
+     - None needed. It is the degenerate case of two DC-blocked ports, where B1 tends to zero
+       from above as the frequency falls.
+     - sp bench, row stability_b1, every corner.
+   * - L4
+     - The kit computes M1's junction areas itself where the schematic gives none.
+     - minor
+     - The RF rows are judged on the extracted core, whose netlist carries the drawn areas and
+       perimeters of every MOS.
+     - Every RF bench in CI runs the extracted core.

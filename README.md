@@ -14,67 +14,82 @@ give a production self-test on one CW tone.
  rf_in --Lb--Cin-+  |                                              v
                  | coll ---Cout--- rf_out      lp60_selftest --> lp60_driver --gate----+
             Q1 (CE) |                          (test_en,          |                   |
-                 | Q2 (CB), base at vb2         data_test,        pd_l                |
+                 | Q2 (CB), base on vdd         data_test,        pd_l                |
                  Le |                           pd_test)          |                   v
                    +--- lp60_switch_cell (C2, L2, M1 beside C4) <-------------------- +
                    |                                              v
                    +--Cc-- lp60_detector (main) ----- det ---> lp60_comparator --> cmp_out
              vdd --Cc----- lp60_detector (replica) -- rep --->  (25 mV offset)      to lp60_selftest
 
- lp60_bias: PTAT reference, start-up, level shifter for pd_l, mirrors
-            -> vb1 (Q1 base), vb2 (Q2 base), det_base, det_sink, icmp (comparator)
+ lp60_core (drawn): the cascode, the switch cell, Cout and both detectors
+ lp60_bias: PTAT reference with a re-armed start-up, level shifter for pd_l, a temperature-flat
+            current, and Q1's mirror diode at Q1's own density -> vb1, det_base, det_sink, icmp
 ```
 
 ## Results
 
-Every figure below is on the schematics (kind models: the leaf cells' xschem netlists with
-the lumped inductors and wire estimates above them), not on an extracted layout, which does not
-exist yet. The figures come from the `bash .ci/run` of commit 600b166 in a clean clone with an
-empty HOME (`signoff run signoff/labpulse60.toml`, verdict SIGNOFF OPEN, 39 minutes on 8
-cores), and the worst corner is given. The same figures came out of the earlier full run of
-commit 5ec43bc, where only the self-test had no value.
+The RF core (cascode, switch cell, Cout and the detector pair) is drawn, and every bench in
+`signoff/labpulse60.toml` simulates its extracted layout, with the bias, driver and comparator
+as schematics and the inductors and wire-inductance estimates as lumped models outside the
+core. The figures below come from the `bash .ci/run` of commit acccf5a in a clean clone with an
+empty HOME (30 minutes on 8 cores). It ended `SIGNOFF OPEN` for labpulse60, where 17 of 23
+rows passed and the six that fail are the model, logic and flow rows of `signoff/pending`, and
+`SIGNOFF PASS` for lp60_core (zero DRC errors, an LVS match, core_gain met, its fault caught).
 
-| Row | Limit | Typical | Worst (corner) | Status |
-|---|---|---|---|---|
-| gain, on-state S21 at 60 GHz | >= 6 dB | 9.47 dB | 8.61 dB (slow) | met |
-| isolation at 60 GHz | >= 20 dB | 24.36 dB | 23.98 dB (fast) | met |
-| stability_k, 1 to 110 GHz, both states | > 1 | 11.18 | 10.88 (fast) | met |
-| stability_b1, 1 to 110 GHz, both states | > 0 | 2.4e-4 | 1.9e-4 (fast) | met, thin (at 1 GHz) |
-| input_match, S11 58 to 62 GHz (stretch) | <= -7 dB | -21.7 dB | -17.4 dB (slow) | met |
-| envelope_rise, 10 to 90% | <= 120 ps | 29.4 ps | 38.9 ps (slow) | met |
-| envelope_fall, 90 to 10% | <= 120 ps | 23.2 ps | 29.2 ps (slow) | met |
-| wake, Ic within 2% after pd falls | <= 50 ns | 24.1 ns | 27.4 ns (slow) | met |
-| startup, Ic after the supply ramp | >= 3 mA | 5.99 mA | 4.40 mA (slow) | met |
-| power_on, both rails (typical only) | <= 25 mW | 14.07 mW | | met |
-| power_down_current, both rails (fast, 85 C only) | <= 10 uA | | 2.74 uA (fast) | met |
-| detector_difference, mean - 3 sigma of 20 samples | >= 50 mV | 75.4 mV | 70.6 mV (fast) | met (detectors driven from a stand-in for the stage, see below) |
-| comparator_decisions, 20 samples | 1 | 1 | 1 | met |
-| detector_quiescent_low, 20 samples | >= 0.15 V | | 0.1537 V (slow) | met, thin |
-| detector_quiescent_high, 20 samples | <= 0.30 V | | 0.2867 V (fast) | met |
-| main_typical, least on-bit gain of a 2.5 Gb/s burst | >= 6 dB | 9.54 dB | | met |
-| main, the same at every corner | >= 6 dB | 9.54 dB | 8.61 dB (slow) | met |
-| selftest, pass on one -15 dBm CW tone from power-down | 1 | 1 | 1 at slow and fast | met |
-| model_agreement, model_bit_ratio (stretch) | | | | not built (pending) |
-| logic_bench, logic_reset, flow rows | | | | not built (pending) |
+| Row | Limit | Typical | Slow | Slow_hot | Fast | From |
+|---|---|---|---|---|---|---|
+| gain, on-state S21 at 60 GHz | >= 6 dB | 10.96 | 9.77 | 7.20 | 11.58 | extracted core |
+| isolation at 60 GHz | >= 20 dB | 23.28 | 22.01 | 21.12 | 23.66 | extracted core |
+| stability_k, 1 to 110 GHz, both states | > 1 | 4.24 | 3.57 | 3.66 | 5.08 | extracted core |
+| stability_b1, 1 to 110 GHz, both states | > 0 | 1.6e-5 | 1.9e-5 | 1.9e-5 | 1.3e-5 | extracted core |
+| input_match, S11 58 to 62 GHz (stretch) | <= -7 dB | -10.45 | -9.81 | -9.23 | -11.45 | extracted core |
+| envelope_rise, 10 to 90% | <= 120 ps | 34.1 | 40.8 | 42.7 | 30.2 | extracted core |
+| envelope_fall, 90 to 10% | <= 120 ps | 27.4 | 32.0 | 35.7 | 26.9 | extracted core |
+| wake, Ic within 2% after the pd pin falls | <= 50 ns | 27.7 | 31.7 | 29.8 | 26.7 | transistors |
+| startup, Ic after the supply ramp | >= 3 mA | 6.14 | 5.25 | 5.37 | 7.09 | transistors |
+| power_on, both rails (typical only) | <= 25 mW | 16.3 | | | | transistors |
+| power_down_current, both rails (fast only) | <= 10 uA | | | | 2.75 | transistors |
+| detector_difference, mean - 3 sigma of 20 samples | >= 50 mV | 177 | 142 | 78.6 | 206 | transistors, real stage |
+| comparator_decisions, 20 samples | 1 | 1 | 1 | 1 | 1 | transistors, real stage |
+| detector_quiescent_low, 20 samples | >= 0.15 V | 0.202 | 0.192 | 0.188 | 0.197 | transistors |
+| detector_quiescent_high, 20 samples | <= 0.30 V | 0.255 | 0.239 | 0.252 | 0.266 | transistors |
+| main_typical, least on-bit gain of a 2.5 Gb/s burst | >= 6 dB | 10.73 | | | | whole circuit |
+| main, the same at every corner | >= 6 dB | 10.73 | 9.51 | 6.96 | 11.46 | whole circuit |
+| selftest, pass on one -15 dBm CW tone from power-down | 1 | 1 | 1 | 1 | 1 | whole circuit |
+| core_gain (lp60_core alone) | >= 6 dB | 10.96 | | 7.20 | | extracted core |
+| model_agreement, model_bit_ratio (stretch) | | | | | | not built (pending) |
+| logic_bench, logic_reset, flow rows | | | | | | not built (pending) |
 
-The self-test ends with st_done and st_pass high about 242 ns after st_start at every corner.
-The burst's least on bit over its largest off bit (onoff_db) is 24.1 dB at typical. Still
-pending, and listed in `signoff/pending`: the envelope model, the sequencer's own bench, reset
-test and OpenROAD flow, the drawn core with its extracted rows and its analog configuration,
-the four planted faults, the crossings and the datasheet. The det bench feeds the detectors
-from a 140 ohm source with the swing of a 6 dB stage at -15 dBm, not from the real stage; the
-self-test bench is where the real stage drives them.
+"transistors" and "whole circuit" figures also run the extracted core. The core_gain row ran at
+every corner of lp60_core's configuration; its worst figure (slow_hot) and typical are shown.
+The same corners' figures with `--schematic` (the core's schematic, which carries no wiring
+since the core was drawn) are not the design: the cell is tuned for its drawn wiring, and the
+schematic misses isolation by about 9 dB. The design notes give them.
+
+The crossings of the specification's ranges (slow and cold at 1.89 V, fast and hot at 1.71 V,
+and passives against transistors) are run once by `make crossings`, outside CI. Every row held
+there, Q1's current stayed within 20% of 6 mA, and the peak VCE of Q2 at the largest input
+(-10 dBm) stayed at or under 1.54 V, under the 1.6 V of vce_max. The vce bench has no row, so
+`signoff run` skips it and it runs only in that target. The self-test ends with st_done and
+st_pass high 176.9 ns into its bench, and takes 16 to 18 minutes a corner.
+
+Still pending, and listed in `signoff/pending`: the envelope model with its fit and comparison,
+the sequencer's own bench, reset test and OpenROAD flow, the model's and the logic's planted
+faults, and the datasheet. The two planted faults of this stage (a Q1 emitter strap drawn short
+in the layout, and the switch cell's DC block drawn ten times too small) are caught in CI.
 
 ## Set-up and use
 
-The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice 45, xschem, Icarus Verilog and Yosys must be
-on the machine, and so must `signoff`, the project's sign-off tool. `signoff run` ends in one
+The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice 45, xschem, Magic, KLayout, Netgen, Icarus
+Verilog and Yosys must be on the machine, and so must `signoff`, the project's sign-off tool. `signoff run` ends in one
 verdict line, and only a last line of `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 ```
 bash .ci/run                                                       # installs, builds, runs the tests
 make all && signoff sim signoff/labpulse60.toml burst --corner typical   # the whole-circuit burst at typical
+make crossings                                                     # each block's shortest bench at the crossings
+make layout-png                                                    # doc/lp60_core_layout.png from the built GDS
 ```
 
 The test command is `make test`: the Python tests, then `signoff run` on every configuration
@@ -85,12 +100,14 @@ pytest) and the Debian packages it uses before calling it.
 
 | Folder | Holds |
 |---|---|
-| xschem/ | leaf blocks, netlisted to build/netlist/ by `make netlists` |
+| xschem/ | leaf blocks drawn by hand, netlisted to build/netlist/ by `make netlists` |
 | spice/ | the levels above the leaves: inductor and wire models, lp60_core, lp60_rfstage, lp60_modulator, the sequencer hook-ups |
+| layout/ | the Magic Tcl script of lp60_core and its KLayout helpers, built to build/gds/ by `make layout` |
+| crossings/ | the configuration of the crossings, kept out of signoff/ because CI runs that folder whole |
 | benches/ | one ngspice deck a bench |
 | rtl/ | lp60_selftest.sv |
 | flow/ | the Yosys mapping of the sequencer onto kit cells |
 | python/labpulse/ | raw-file reader, envelope and edges, stability factors, bench post scripts |
-| signoff/ | labpulse60.toml, the locked limits, the pending list |
-| doc/ | design notes and the design review |
-| tests/ | pytest; cases/ written here |
+| signoff/ | labpulse60.toml, lp60_core.toml, the locked limits, the pending list |
+| doc/ | design notes, the design review and the layout picture |
+| tests/ | pytest; cases/ written here, faults/ the planted faults' patches |
