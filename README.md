@@ -76,7 +76,7 @@ st_pass high 176.9 ns into its bench, and takes 16 to 18 minutes a corner.
 Still pending, and listed in `signoff/pending`: the envelope model with its fit and comparison,
 the sequencer's own bench, reset test and OpenROAD flow, the model's and the logic's planted
 faults, and the datasheet. The two planted faults of this stage (a Q1 emitter strap drawn short
-in the layout, and the switch cell's DC block drawn ten times too small) are caught in CI.
+in the layout, and the switch cell's DC block drawn with a tenth of its side) are caught in CI.
 
 ## Set-up and use
 
