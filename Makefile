@@ -5,9 +5,9 @@ PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all netlists rtl gates clean
+.PHONY: all netlists rtl gates model clean
 
-all: netlists rtl gates layout
+all: netlists rtl gates layout model
 
 netlists: $(NETLISTS)
 
@@ -22,6 +22,12 @@ rtl: build/rtl/lp60_selftest.vvp
 build/rtl/lp60_selftest.vvp: rtl/lp60_selftest.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+model: build/model/lp60_envelope.osdi
+
+build/model/lp60_envelope.osdi: model/lp60_envelope.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 gates: build/netlist/lp60_selftest_gates.spice
 
@@ -45,6 +51,9 @@ crossings: all
 	    --samples 0 --out build/crossings
 	signoff sim signoff/labpulse60.toml vce --corner typical,slow,slow_hot,fast --out build/crossings-vce
 	cat build/crossings/spec/table.md
+
+# PLACE AND ROUTE OF THE SEQUENCER
+include flow/flow.mk
 
 # TESTS: the Python measurements, then every signoff configuration, whole
 .PHONY: test pytest signoff-run

@@ -19,8 +19,10 @@ xrst_buffer st_rst_n rst_level vddl 0 sg13g2_buf_4
 vstart_level start_level 0 pwl(0 0 1.5n 0 1.55n {vddl})
 xstart_buffer st_start start_level vddl 0 sg13g2_buf_4
 
-* MACRO, -15 DBM CW SOURCE, 50 OHM LOAD
-vrf rf_emf 0 sin(0 112.5m 60e9)
+* MACRO, -20 DBM CW SOURCE, 50 OHM LOAD
+* The tone sets where the self-test trips. At -20 dBm the comparator's own threshold trips 5 to
+* 9 dB under each corner's nominal gain, so a stage 12 dB low fails at every corner.
+vrf rf_emf 0 sin(0 63.2m 60e9)
 rsource rf_emf rf_in 50
 xmacro rf_in rf_out data pd st_clk st_rst_n st_start st_done st_pass vdd vddl 0 lp60_modulator
 rload rf_out 0 50

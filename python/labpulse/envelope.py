@@ -123,11 +123,16 @@ def bit_levels(time, output, source, data, bit_s, bits, carrier_hz=CARRIER_HZ):
     transducer gain is 20 log(2 |output| / |source|). Bits start at the first rising crossing of
     the data pin's midpoint, and each is sampled at its centre plus the delay from that crossing
     to the output envelope's first crossing of 25% of its swing. The low threshold keeps the
-    delay right when the first one is itself weak.
+    delay right when the first one is itself weak. With carrier_hz None, output and source are
+    envelopes already (those of the envelope model).
     """
     time, data = np.asarray(time, float), np.asarray(data, float)
-    out_time, out_envelope = envelope(time, output, carrier_hz)
-    source_time, source_envelope = envelope(time, source, carrier_hz)
+    if carrier_hz is None:
+        out_time, out_envelope = time, np.abs(np.asarray(output, float))
+        source_time, source_envelope = time, np.abs(np.asarray(source, float))
+    else:
+        out_time, out_envelope = envelope(time, output, carrier_hz)
+        source_time, source_envelope = envelope(time, source, carrier_hz)
     low, high = levels(data)
     middle = 0.5 * (low + high)
     rising = np.nonzero((data[:-1] < middle) & (data[1:] >= middle))[0]
