@@ -54,6 +54,7 @@ crossings: all
 
 # PLACE AND ROUTE OF THE SEQUENCER
 include flow/flow.mk
+include doc/datasheet.mk
 
 # TESTS: the Python measurements, then every signoff configuration, whole
 .PHONY: test pytest signoff-run

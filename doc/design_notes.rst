@@ -327,13 +327,18 @@ The detector difference at -15 dBm, mean less 3 sigma of the 20 samples, is 78.6
 Trip gain
 ~~~~~~~~~
 
-This was measured on the first cut, whose stage had less gain. With the swing of the det bench
-swept at typical (scratch), the comparator flips between 94
-and 98 mV of collector swing, 5.8 dB under the swing of a 6 dB stage. At -15 dBm the self-test
-therefore trips at a stage gain of about +0.2 dB into 50 ohm, while the stage's nominal gain
-is 9.3 dB at typical. A stage counts as stuck low at 12 dB under nominal (about -2.7 dB), which
-lies 2.9 dB under this trip at typical. The trip at the other corners is not measured yet.
-At the trip, detector minus replica is about 30 mV in the on state.
+The first cut's trip was measured at typical by sweeping the det bench's swing (scratch): with
+a -15 dBm tone it lay about 9 dB under that stage's nominal gain. Once the envelope model was
+fitted at every corner, the trip at -15 dBm came out 12.9 dB under nominal at typical, 13.6 dB
+at slow and 14.2 dB at fast (model bench at -15 dBm, ``signoff sim`` runs on the working tree
+before commit 3196637). The present detector is stronger than the plan's budget (a base swing of about 240 mV
+at typical against 100 mV), so at -15 dBm it works on the straight part of VT ln I0, where the
+difference falls only in proportion to the gain, and a stage 12 dB low still passed (logic
+bench, stuck_low). The self-test tone is now -20 dBm. The trip then lies 4.7 to 9.2 dB under
+nominal over the corners, and the whole-circuit self-test still passes at all four corners with
+st_done at 176.8 to 177.0 ns (``signoff sim`` of selftest at the four corners, commit
+3196637). The datasheet gives the trip at each corner and over the comparator's threshold
+spread. The detector_difference row stays at -15 dBm, as the specification has it.
 
 Self-test sequencer
 -------------------
@@ -433,6 +438,46 @@ st_done at 176.9 ns):
 The last is used. Its effect on accuracy was measured on the det bench with the same loosening
 (trtol = 10, reltol = 2e-4): the detector difference moved from 202 to 193 mV at typical and
 from 96 to 91 mV at slow_hot, about 5%, against a comparator threshold of 25 mV.
+
+Envelope model
+--------------
+
+The model (model/lp60_envelope.va) and its bench (model/bench.py) are described in the
+datasheet, with their parameters at each corner. The bench's block runs are its own decks in
+model/decks, which include $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so they simulate the extracted
+core with the corner's models. The comparison is with a transistor run of the burst bench's
+pattern that the bench makes itself (the macro without the sequencer, which is held idle in the
+burst bench anyway), because benches share no results.
+
+* The model's least on-bit gain is 0.12 to 0.25 dB above the transistors' over the corners
+  (model bench of commit 3196637, ``make datasheet``). Every one bit of the transistor burst
+  reads the same within 0.02 dB (burst bench, typical), so the difference is not settling but
+  lies between the small-signal S21 and the transient's gain at -25 dBm. We did not separate
+  the stage's own large-signal loss from the damping of the gear integration at about 40
+  points a carrier cycle.
+* The detector curve fits the five sweep points within 1% at typical (scratch read-back). The
+  steps last 2 ns, and the difference still rises by about 2% after that, so the points read
+  slightly low. Longer steps would add about 20 s a step to the bench.
+* The comparator's delay was first taken from a step back to 0 mV, which left it only the
+  threshold as overdrive and read 5 to 7 ns. The steps now go to +60 and -60 mV, about the
+  overdrive of the self-test at slow_hot, and give 2.6 to 3.9 ns.
+* The bench runs in about 4 minutes a corner, 80 s of it the detector sweep and 110 s the
+  transistor burst.
+
+The logic bench (tb/logic_bench.py) runs the RTL in d_cosim with the cosim wrapper of the
+whole-circuit benches (kit buffers on every sequencer pin) around the model with its typical
+defaults, one ngspice run a case, and the reset test in Icarus. Each case checks that its
+stimulus did what it means to test as well as the latched result (for example that the
+reference was down before a start from power-down, and that the no_restart case passed ON).
+d_cosim does not stop on a .vvp file that Icarus can't load. It prints a syntax error and runs
+on with the sequencer's outputs low, so the bench treats such lines in the log as a failed run.
+
+The OpenROAD flow (flow/run_flow.sh around the stock flow) places the sequencer in a core of
+67.2 by 68.0 um at 42% utilisation. Its worst setup slack is at the slow corner, on the
+recovery check from st_rst_n, and its worst hold slack at the fast corner on the reset removal
+and output checks. Wire capacitance is scaled by 1.12 at slow and 0.88 at fast in the timing
+step, because the kit's extraction rules are nominal only. The KLayout deck runs without its
+density rules, which belong to the filled die. The flow takes about 90 s.
 
 Crossings
 ---------
@@ -575,9 +620,16 @@ Planted faults
    * - switch_dc_block_small
      - C2 drawn and netlisted at 2.58 um square, a slip of the decimal point.
      - Row isolation at every corner (about -0.5 dB, scratch).
+   * - emitter_inductor_unit
+     - Le netlisted as 8 nH in place of 8 pH. It moves the model's gain_on_db by about 19 dB.
+     - Row gain at every corner (-8.3 dB at typical, scratch).
+   * - selftest_wake_sample_dropped
+     - The result latched in WAKE leaves out the WAKE sample.
+     - Row logic_bench (the no_restart case passes).
 
 A switch drawn at l = 1 um, and C4 or C5 left out, were tried first as circuit faults and none
-of them missed a row at every corner (scratch), so they were not kept.
+of them missed a row at every corner (scratch), so they were not kept. Le typed as 80 pH was
+tried for the model's fault and cost only 4.9 dB at typical (scratch).
 
 Design failures
 ---------------
@@ -712,6 +764,15 @@ Design failures
      - Its probes named nets inside the core's children (xstage.xcore.xcascode.mid), which the
        flat extracted netlist names otherwise.
      - mid and both vdet nets are probe pins of the core, labelled in its layout.
+   * - The logic bench's stuck_low case passed: a stage 12 dB under nominal passed the
+       self-test at typical.
+     - At -15 dBm the detector works on the straight part of its curve, and the trip lay 12.9
+       to 14.2 dB under nominal at typical, slow and fast (model bench).
+     - Self-test tone at -20 dBm. The trip lies 4.7 to 9.2 dB under nominal and the self-test
+       passes at every corner.
+   * - The model's comparator delay read 5 to 7 ns.
+     - The step went back to 0 mV, which left the comparator its threshold alone as overdrive.
+     - Steps to +60 and -60 mV.
    * - The det bench took 127 s a sample behind the real stage.
      - The on state came first, so the run waited about 9 ns for the hold caps to discharge and
        the comparator to fall, and ngspice ran two threads.

@@ -6,8 +6,9 @@ specification and the plan and worked concrete cases through it by hand. A secon
 the plan added one case on the self-test sequence (S1). Every finding of those two readings
 held for the plan and was fixed in it before design work, or in the first cut. The first
 whole circuit was then reviewed with its netlists, benches and figures, and short benches were
-rerun at corners of the reviewer's own (V1 to V5 and the lesser points L1 to L4). No limit was
-eased.
+rerun at corners of the reviewer's own (V1 to V5 and the lesser points L1 to L4). T1 was found
+by the envelope model's bench once it ran, and was not reviewed by anyone outside the design.
+No limit was eased.
 
 Each row names the test or run that covers it. A run named as ``signoff sim BENCH`` is the
 bench of ``signoff/labpulse60.toml`` at the corners given, and every bench row runs at every
@@ -198,3 +199,13 @@ corner of the locked configuration in CI (``signoff run``).
      - The RF rows are judged on the extracted core, whose netlist carries the drawn areas and
        perimeters of every MOS.
      - Every RF bench in CI runs the extracted core.
+   * - T1
+     - With a -15 dBm self-test tone, a stage 12 dB under nominal passed the self-test at
+       typical, slow and fast, because the trip lay 12.9 to 14.2 dB under nominal. Found by the
+       model bench's trip figure and the logic bench's stuck_low case, not by a reviewer.
+     - serious
+     - The self-test tone is -20 dBm, where the trip lies 4.7 to 9.2 dB under nominal at the
+       comparator's nominal threshold. Over the threshold's 3 sigma spread a stage exactly
+       12 dB low can still pass at fast (trip up to 13.0 dB under), which the datasheet states.
+     - model bench (trip_below_nominal_db at every corner), logic bench (stuck_low and
+       near_trip), selftest bench at -20 dBm at every corner.

@@ -1,0 +1,574 @@
+labpulse60 datasheet
+====================
+
+labpulse60 is a 60 GHz on-off-keying modulator and driver macro for a pulsed-radar sensor on
+IHP SG13G2. A cascode of two npn13G2 runs at a steady 6 mA, and a switched-impedance cell at
+the common-base collector either tunes the output tank (data high) or shorts the collector
+(data low). The stage current never changes with the data, so the carrier is gated at up to
+2.5 Gb/s without current steps on the 1.8 V rail. A PTAT reference with a power-down pin biases
+the stage, and a detector pair, a comparator and a small sequencer give a production self-test
+that needs one CW tone and a digital pass/fail read.
+
+We write these notes for a designer who integrates the macro. Every figure names the run that
+made it and whether it comes from the extracted core, the schematic or the envelope model.
+
+Block diagram
+-------------
+
+::
+
+                 vdd 1.8 V                                   vddl 1.2 V
+                    |
+                    Lc                          data, pd ----------+
+    rf_in --Lb--Cin-+  |                                              v
+                 | coll ---Cout--- rf_out      lp60_selftest --> lp60_driver --gate----+
+            Q1 (CE) |                          (test_en,          |                   |
+                 | Q2 (CB), base on vdd         data_test,        pd_l                |
+                 Le |                           pd_test)          |                   v
+                   +--- lp60_switch_cell (C2, L2, M1 beside C4) <-------------------- +
+                   |                                              v
+                   +--Cc-- lp60_detector (main) ----- det ---> lp60_comparator --> cmp_out
+             vdd --Cc----- lp60_detector (replica) -- rep --->  (25 mV offset)      to lp60_selftest
+
+    lp60_core (drawn): the cascode, the switch cell, Cout and both detectors
+    lp60_bias: PTAT reference with a re-armed start-up, pd level shifter, Q1's mirror diode
+
+The core is drawn in Magic (91.9 by 91.4 um). The inductors Lb (140 pH), Le (8 pH), Lc (460 pH)
+and L2 (140 pH) are lumped models with a Q of 12 at 60 GHz, placed outside the core.
+
+.. image:: lp60_core_layout.png
+   :width: 360
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Rail
+     - Direction
+     - Function
+   * - rf_in
+     - 1.8 V
+     - analog in
+     - 60 GHz input, 50 ohm, DC-blocked
+   * - rf_out
+     - 1.8 V
+     - analog out
+     - 60 GHz output into 50 ohm, DC-blocked
+   * - data
+     - 1.2 V
+     - in
+     - carrier on while high, up to 2.5 Gb/s
+   * - pd
+     - 1.2 V
+     - in
+     - power-down while high (data is then forced low)
+   * - st_clk
+     - 1.2 V
+     - in
+     - self-test clock, 250 MHz or slower
+   * - st_rst_n
+     - 1.2 V
+     - in
+     - self-test reset, asynchronous, active low
+   * - st_start
+     - 1.2 V
+     - in
+     - a rising edge starts the self-test (synchronised inside)
+   * - st_done, st_pass
+     - 1.2 V
+     - out
+     - self-test finished, and passed; both held until the next start or reset
+   * - vdd
+     - 1.8 V
+     - supply
+     - RF stage, bias and detectors
+   * - vddl
+     - 1.2 V
+     - supply
+     - driver, comparator and sequencer
+   * - gnd
+     -
+     - supply
+     - common ground
+
+While the self-test runs (test_en high inside the macro) the sequencer drives the switch and
+power-down paths, and the data and pd pins are ignored.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - vdd
+     - 1.71 to 1.89 V
+   * - vddl
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - RF input at 60 GHz
+     - -10 dBm at most
+   * - Source and load
+     - 50 ohm
+
+At -10 dBm Q2's collector-emitter voltage peaks at 1.46 V at the fast corner and at 1.54 V at
+the worst crossing (slow transistors with fast passives), and the detector followers at 1.42 V,
+under the npn13G2's 1.6 V (vce bench, ``make crossings`` of commit acccf5a). A larger input
+takes Q2 past its rating.
+
+The corners are typical (tt, 1.8 V, 1.2 V, 27 C), slow (ss, 1.71 V, 1.08 V, -40 C, passives
+and HBT wcs), slow_hot (as slow at 85 C) and fast (ff, 1.89 V, 1.32 V, 85 C, passives and HBT
+bcs).
+
+Electrical characteristics
+--------------------------
+
+The limits are those of the specification. Unless a row says otherwise, the figures come from
+the CI run of commit acccf5a (``bash .ci/run``), whose circuits and benches are unchanged since
+for every row below up to main. Rows marked extracted simulate the drawn core after Magic
+extraction, with the bias, driver and comparator as schematics. Mismatch rows give the mean
+less three sigma (detector difference) or the worst of 20 fixed-seed samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 9 9 9 9 24
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Slow_hot
+     - Fast
+     - From
+   * - On-state gain, S21 at 60 GHz
+     - >= 6 dB
+     - 10.96
+     - 9.77
+     - 7.20
+     - 11.58
+     - extracted, sp bench
+   * - On/off isolation at 60 GHz
+     - >= 20 dB
+     - 23.28
+     - 22.01
+     - 21.12
+     - 23.66
+     - extracted, sp bench
+   * - Stability K, 1 to 110 GHz, both states (least)
+     - > 1
+     - 4.24
+     - 3.57
+     - 3.66
+     - 5.08
+     - extracted, sp bench
+   * - Stability B1, 1 to 110 GHz, both states (least)
+     - > 0
+     - 1.6e-5
+     - 1.9e-5
+     - 1.9e-5
+     - 1.3e-5
+     - extracted, sp bench
+   * - S11, 58 to 62 GHz (stretch)
+     - <= -7 dB
+     - -10.45
+     - -9.81
+     - -9.23
+     - -11.45
+     - extracted, sp bench
+   * - Envelope rise, 10 to 90%, 400 ps pulse
+     - <= 120 ps
+     - 34.1
+     - 40.8
+     - 42.7
+     - 30.2
+     - extracted, edge bench
+   * - Envelope fall, 90 to 10%
+     - <= 120 ps
+     - 27.4
+     - 32.0
+     - 35.7
+     - 26.9
+     - extracted, edge bench
+   * - Wake-up, Q1 current within 2% after pd falls
+     - <= 50 ns
+     - 27.7
+     - 31.7
+     - 29.8
+     - 26.7
+     - transistors, wake bench
+   * - Q1 current after the supply ramp
+     - >= 3 mA
+     - 6.14
+     - 5.25
+     - 5.37
+     - 7.09
+     - transistors, startup bench
+   * - Detector difference at -15 dBm, mean - 3 sigma
+     - >= 50 mV
+     - 177
+     - 142
+     - 78.6
+     - 206
+     - transistors, det bench, 20 samples
+   * - Comparator decisions, both states, every sample
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - transistors, det bench, 20 samples
+   * - Detector quiescent, lowest
+     - >= 0.15 V
+     - 0.202
+     - 0.192
+     - 0.188
+     - 0.197
+     - transistors, det bench, 20 samples
+   * - Detector quiescent, highest
+     - <= 0.30 V
+     - 0.255
+     - 0.239
+     - 0.252
+     - 0.266
+     - transistors, det bench, 20 samples
+   * - On-state power, both rails
+     - <= 25 mW
+     - 16.3
+     -
+     -
+     -
+     - transistors, power bench (typical only)
+   * - Power-down current, both rails
+     - <= 10 uA
+     -
+     -
+     -
+     - 2.75
+     - transistors, pd bench (fast, 85 C only)
+   * - Least on-bit gain of a 2.5 Gb/s burst
+     - >= 6 dB
+     - 10.73
+     - 9.51
+     - 6.96
+     - 11.46
+     - whole circuit, burst bench
+   * - Self-test passes on one -20 dBm tone
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - whole circuit, selftest bench, ``signoff sim`` of commit 3196637
+   * - Model on-bit gain against the transistors
+     - <= 1 dB
+     - 0.23
+     - 0.25
+     - 0.23
+     - 0.12
+     - model, model bench, ``make datasheet`` of commit 3196637
+   * - On/off ratio at bit centre, 2.5 Gb/s PRBS7 (stretch)
+     - >= 18 dB
+     - 23.3
+     - 22.0
+     - 21.1
+     - 23.7
+     - model, model bench, the same run
+   * - Sequencer bench failures, reset unknowns
+     - 0, 0
+     - 0, 0
+     -
+     -
+     -
+     - model and RTL, logic bench, ``signoff sim`` of commit 3196637
+   * - Sequencer routing and DRC violations
+     - 0
+     - 0
+     -
+     -
+     -
+     - OpenROAD flow, flow bench, the same run
+   * - Sequencer setup and hold slack, slow and fast Liberty, 5% derate
+     - >= 0 ns
+     - 0.88, 0.11
+     -
+     -
+     -
+     - OpenROAD flow, flow bench, the same run
+
+The extracted core alone (its own configuration, signoff/lp60_core.toml) gives the same gain.
+
+Curves
+------
+
+.. image:: lp60_sparameters.png
+
+S21 and S11 of the stage with the extracted core at typical in both data states, and S21 of
+the other corners (``make datasheet``). Note the off-state gain peak of about +23 dB near
+21.5 GHz at every corner. Below its series resonance the cell is a capacitance on the
+collector, which tunes Lc to about 21 GHz. The stage stays unconditionally stable (K > 1 from 1
+to 110 GHz in both states), but energy near 21 GHz at rf_in is amplified while the carrier is
+off, so the source driving rf_in must be clean there.
+
+.. image:: lp60_burst.png
+
+Output envelope of the whole circuit at typical for the burst 1111111 000000 1 00 at 2.5 Gb/s
+and -25 dBm, after wake-up (burst bench, ``make datasheet``). From the data pin to half the
+envelope takes 330 ps on a rising edge and 313 ps on a falling one, almost all of it in the
+driver.
+
+The Touchstone files of the stage with the extracted core at typical, both data states, are
+written by ``make datasheet`` to build/datasheet/lp60_rfstage_on.s2p and lp60_rfstage_off.s2p.
+They include the lumped inductors and the bias, driver and comparator, as the sp bench does.
+
+Power-down and wake-up
+----------------------
+
+With pd high the driver pulls the reference's gate lines to the rails through the level
+shifter, and every mirror, the detectors and the comparator stop. Data is forced low and the
+comparator output is held low. The macro draws 2.75 uA from both rails at the fast corner and
+85 C (pd bench, with the sequencer as kit cells at transistor level). The driver's share is
+about 0.9 uA (scratch run of the driver alone).
+
+When pd falls the start-up branch kicks the reference. Q1's current reaches half its final
+value after 11 to 18 ns, overshoots by 5 to 9%, and settles within 2% after 27 to 32 ns over
+the corners and 26 to 37 ns over the crossings (``make crossings`` of commit acccf5a).
+The start-up branch re-arms if the reference collapses, and the startup bench shows the stage
+coming back after a 200 ns dip of vdd to 0.5 V at every corner.
+
+.. image:: lp60_wake.png
+
+Q1's current after the pd pin falls, at the four corners (wake run of the model bench,
+``make datasheet``).
+
+Self-test
+---------
+
+The tester applies a CW tone of -20 dBm at 60 GHz to rf_in, runs st_clk at up to 250 MHz,
+releases st_rst_n and raises st_start. The sequencer takes the driver over and steps through
+the states below. In OFF, ON and WAKE it samples the synchronised comparator output on the last
+cycle, which therefore shows the comparator as it was two cycles earlier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Cycles
+     - Data
+     - Power-down
+     - Comparator must read
+   * - SETTLE
+     - 15
+     - 0
+     - 0
+     - (not sampled)
+   * - OFF
+     - 2
+     - 0
+     - 0
+     - 0
+   * - ON
+     - 4
+     - 1
+     - 0
+     - 1
+   * - PD
+     - 4
+     - 0
+     - 1
+     - (not sampled)
+   * - WAKE
+     - 16
+     - 1
+     - 0
+     - 1
+
+At 250 MHz the run takes 164 ns from test_en rising to st_done, and in the selftest
+bench st_done rises 176.9 ns into the run. Any wrong sample latches fail. st_pass rises with
+st_done only if every sample was right, and test_en falls with st_done, which hands the driver
+back to the pins. A run can start from power-down, since SETTLE wakes the stage first.
+
+The self-test screens gross faults, not the 6 dB gain limit:
+
+* a stage whose gain is stuck low fails ON and WAKE,
+* a switch stuck on (isolation lost) fails OFF,
+* a reference that does not restart after power-down fails WAKE.
+
+The trip gain is the stage gain at which the detector difference at -20 dBm equals the
+comparator's threshold. It follows from the model's detector curve and threshold at each corner
+(model bench, ``make datasheet`` of commit 3196637). The threshold spread under mismatch comes
+from 20 fixed-seed samples of the model bench's comparator run at each corner (scratch run of
+commit 3196637; one slow sample did not converge and is left out).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal gain
+     - Threshold, nominal
+     - Trip gain
+     - Trip under nominal
+     - Threshold, mean +- 3 sigma
+     - Trip under nominal over it
+   * - typical
+     - 10.96 dB
+     - 27.0 mV
+     - 3.09 dB
+     - 7.9 dB
+     - 21.5 to 33.4 mV
+     - 6.8 to 9.0 dB
+   * - slow
+     - 9.77 dB
+     - 19.7 mV
+     - 1.18 dB
+     - 8.6 dB
+     - 14.0 to 26.1 mV
+     - 7.1 to 10.3 dB
+   * - slow_hot
+     - 7.20 dB
+     - 17.7 mV
+     - 2.53 dB
+     - 4.7 dB
+     - 8.6 to 29.0 mV
+     - 2.2 to 8.1 dB
+   * - fast
+     - 11.58 dB
+     - 23.5 mV
+     - 2.34 dB
+     - 9.2 dB
+     - 10.6 to 39.3 mV
+     - 6.6 to 13.0 dB
+
+A stage 12 dB under nominal therefore fails the self-test at every corner with a nominal
+comparator, and the logic bench shows it on the typical model. At the fast corner a comparator
+below 13.2 mV (2.5 sigma under its mean) lets a stage exactly 12 dB low pass, so such a stage is
+screened at 13 dB there. At slow_hot a comparator 3 sigma high fails a good part whose gain is
+2.2 dB under that corner's nominal.
+
+Envelope model
+--------------
+
+model/lp60_envelope.va is a continuous-time Verilog-A model of the macro from its pins to
+rf_out and the comparator output, compiled by OpenVAF (``make model``) and loaded in ngspice
+with ``pre_osdi build/model/lp60_envelope.osdi``. Its rf_in and rf_out carry the envelope: rf_in
+is the amplitude of the wave incident on the 50 ohm input (half the source EMF) and rf_out the
+amplitude on the 50 ohm load. Its pins are data, pd, data_test, pd_test, test_en, rf_in, rf_out,
+det, rep and cmp_out, with logic thresholds at half of vlogic.
+
+* The switch state s follows the selected data with the time constant tau_rise or tau_fall,
+  and the reference state b follows pd with tau_wake (down with tau_sleep).
+* rf_out = b (g_off + (g_on - g_off) s) rf_in, with g_on and g_off the S21 at 60 GHz.
+* det - rep = b (det_quiescent - rep_quiescent) + det_scale VT ln I0(det_coupling Vc / VT),
+  through a pole of tau_det, with Vc = coll_per_out rf_out the collector swing.
+* cmp_out rises to vlogic when det - rep passes cmp_offset, through a pole of tau_cmp, and is
+  held low in power-down.
+
+The model bench fits every parameter at each corner from its own block runs: S21 at 60 GHz
+(sp), a single pole through each edge of the edge run's envelope between 10 and 90%, the wake
+run's 2% settling time over ln 50, a sweep of the input from -36 to -12 dBm in 6 dB steps for
+the detector curve, and a slow triangle and two steps on the comparator. It then runs the burst
+bench's pattern on the transistors and on the model and compares the least on-bit gain, which
+the fit never used. The defaults in the .va file are the typical column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical
+     - Slow
+     - Slow_hot
+     - Fast
+   * - gain_on_db (dB)
+     - 10.956
+     - 9.771
+     - 7.198
+     - 11.580
+   * - gain_off_db (dB)
+     - -12.323
+     - -12.243
+     - -13.924
+     - -12.084
+   * - tau_rise (ps)
+     - 14.83
+     - 17.93
+     - 18.62
+     - 13.04
+   * - tau_fall (ps)
+     - 13.59
+     - 14.86
+     - 16.57
+     - 13.43
+   * - tau_wake (ns)
+     - 7.093
+     - 8.119
+     - 7.626
+     - 6.829
+   * - det_scale
+     - 1.170
+     - 1.120
+     - 1.178
+     - 1.232
+   * - det_coupling
+     - 0.5838
+     - 0.5980
+     - 0.5602
+     - 0.5667
+   * - coll_per_out
+     - 2.061
+     - 1.928
+     - 1.928
+     - 2.227
+   * - det_quiescent, rep_quiescent (V)
+     - 0.2279
+     - 0.2173
+     - 0.2200
+     - 0.2313
+   * - tau_det (ns)
+     - 0.305
+     - 0.313
+     - 0.470
+     - 0.302
+   * - cmp_offset (mV)
+     - 27.04
+     - 19.75
+     - 17.70
+     - 23.51
+   * - tau_cmp (ns)
+     - 2.645
+     - 2.976
+     - 3.855
+     - 2.641
+   * - Model against transistors, least on-bit gain (dB)
+     - 10.96 / 10.73
+     - 9.77 / 9.51
+     - 7.20 / 6.97
+     - 11.58 / 11.46
+
+All from the model bench in ``make datasheet`` of commit 3196637. Set vlogic to the vddl of the
+corner. tau_sleep (1 ns) and cmp_width (2 mV) are not fitted.
+
+.. image:: lp60_detector.png
+
+Detector minus replica against the collector swing at the four corners: the sweep points and
+the fitted curve (model bench, ``make datasheet``).
+
+The model's limits:
+
+* The edge time constants are fitted on the demodulated envelope, whose two-period window
+  makes an edge read a little slow, so the model's edges are slightly slower than the stage's.
+* The wake-up is one pole with the right 2% time. The transistors' start-up delay (half the
+  final current after 11 to 18 ns) and their overshoot are not modelled.
+* Each detector sweep step lasts 2 ns, and its points read about 2% under the settled level.
+* Gain compression, out-of-band response (the 21 GHz peak above), noise and supply
+  sensitivity are not modelled.
+
+Sequencer implementation
+------------------------
+
+lp60_selftest is synthesised, placed and routed by the kit's stock OpenROAD flow (``make
+flow``) at 250 MHz with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a
+5% derate. It holds 109 standard cells, 23 of them flip-flops, on a core of 67.2 by 68.0 um.
