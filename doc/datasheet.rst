@@ -129,8 +129,8 @@ Electrical characteristics
 --------------------------
 
 The limits are those of the specification. Unless a row says otherwise, the figures come from
-the CI run of commit acccf5a (``bash .ci/run``), whose circuits and benches are unchanged since
-for every row below up to main. Rows marked extracted simulate the drawn core after Magic
+the CI run of commit 1524c1f (``bash .ci/run`` in a clean clone with an empty HOME, 29.5
+minutes on 8 cores), which ended ``SIGNOFF PASS``. Rows marked extracted simulate the drawn core after Magic
 extraction, with the bias, driver and comparator as schematics. Mismatch rows give the mean
 less three sigma (detector difference) or the worst of 20 fixed-seed samples.
 
@@ -263,42 +263,42 @@ less three sigma (detector difference) or the worst of 20 fixed-seed samples.
      - 1
      - 1
      - 1
-     - whole circuit, selftest bench, ``signoff sim`` of commit 3196637
+     - whole circuit, selftest bench
    * - Model on-bit gain against the transistors
      - <= 1 dB
      - 0.23
      - 0.25
      - 0.23
      - 0.12
-     - model, model bench, ``make datasheet`` of commit 3196637
+     - model, model bench
    * - On/off ratio at bit centre, 2.5 Gb/s PRBS7 (stretch)
      - >= 18 dB
      - 23.3
      - 22.0
      - 21.1
      - 23.7
-     - model, model bench, the same run
+     - model, model bench
    * - Sequencer bench failures, reset unknowns
      - 0, 0
      - 0, 0
      -
      -
      -
-     - model and RTL, logic bench, ``signoff sim`` of commit 3196637
+     - model and RTL, logic bench
    * - Sequencer routing and DRC violations
      - 0
      - 0
      -
      -
      -
-     - OpenROAD flow, flow bench, the same run
+     - OpenROAD flow, flow bench
    * - Sequencer setup and hold slack, slow and fast Liberty, 5% derate
      - >= 0 ns
      - 0.88, 0.11
      -
      -
      -
-     - OpenROAD flow, flow bench, the same run
+     - OpenROAD flow, flow bench
 
 The extracted core alone (its own configuration, signoff/lp60_core.toml) gives the same gain.
 
@@ -400,7 +400,8 @@ The self-test screens gross faults, not the 6 dB gain limit:
 
 The trip gain is the stage gain at which the detector difference at -20 dBm equals the
 comparator's threshold. It follows from the model's detector curve and threshold at each corner
-(model bench, ``make datasheet`` of commit 3196637). The threshold spread under mismatch comes
+(model bench of the CI run, whose trip figures ``make datasheet`` of commit 3196637 repeats
+exactly). The threshold spread under mismatch comes
 from 20 fixed-seed samples of the model bench's comparator run at each corner (scratch run of
 commit 3196637; one slow sample did not converge and is left out).
 
@@ -548,7 +549,8 @@ the fit never used. The defaults in the .va file are the typical column.
      - 7.20 / 6.97
      - 11.58 / 11.46
 
-All from the model bench in ``make datasheet`` of commit 3196637. Set vlogic to the vddl of the
+All from the model bench of the CI run, and the same to every printed digit in ``make
+datasheet`` of commit 3196637. Set vlogic to the vddl of the
 corner. tau_sleep (1 ns) and cmp_width (2 mV) are not fitted.
 
 .. image:: lp60_detector.png

@@ -6,7 +6,8 @@ met on the way with its symptom, cause and fix. Figures name the run that made t
 called ``sim BENCH CORNER`` is ``signoff sim signoff/labpulse60.toml BENCH --corner CORNER`` of
 this revision, which simulates the extracted core, and ``sim --schematic`` the same bench on
 the core's schematic, which carries no wiring since the core was drawn. The CI run is the ``bash
-.ci/run`` of commit acccf5a in a clean clone with an empty HOME. A run called scratch was made
+.ci/run`` of commit 1524c1f in a clean clone with an empty HOME. Every row that the earlier CI
+run of commit acccf5a also judged gave the same figure in both. A run called scratch was made
 by hand outside the benches and is not repeated in CI.
 
 Schematics
@@ -622,7 +623,7 @@ Planted faults
      - Row isolation at every corner (about -0.5 dB, scratch).
    * - emitter_inductor_unit
      - Le netlisted as 8 nH in place of 8 pH. It moves the model's gain_on_db by about 19 dB.
-     - Row gain at every corner (-8.3 dB at typical, scratch).
+     - Row gain at every corner (-9.6 to -8.0 dB, CI run).
    * - selftest_wake_sample_dropped
      - The result latched in WAKE leaves out the WAKE sample.
      - Row logic_bench (the no_restart case passes).
@@ -644,7 +645,7 @@ Design failures
    * - "Undefined parameter [pi]" in the inductor model.
      - ngspice does not know pi inside a subcircuit expression.
      - The inductor and wire models use 3.7699e11 for 2 pi 60 GHz.
-   * - Isolation of 18 to 20 dB in the stage, with an off-state |Z| of 7.4 to 9.3 ohm against
+   * - Isolation of 18 to 20 dB in the stage, with an off-state impedance magnitude of 7.4 to 9.3 ohm against
        5 ohm with an ideal gate.
      - At Vgs = 0 most of M1's off capacitance is gate to drain, and the driver's output
        resistance (10 to 100 ohm) sits in that path and adds about 3 ohm to the series trap.
@@ -797,49 +798,55 @@ Wall time of one run in the CI run on 8 cores, with up to eight runs side by sid
      - 2 s
      - 2 s
      - 2 s
-   * - edge
-     - 8 s
-     - 9 s
-     - 8 s
-     - 8 s
-   * - wake
-     - 8 s
-     - 8 s
-     - 8 s
-     - 8 s
-   * - startup
-     - 7 s
-     - 6 s
-     - 6 s
-     - 8 s
+   * - edge, wake, startup (each)
+     - 6 to 9 s
+     - 6 to 9 s
+     - 6 to 9 s
+     - 6 to 9 s
    * - det, one mismatch sample (20 a corner)
      - 56 s
      - 67 s
      - 59 s
      - 65 s
    * - power
-     - 141 s
-     - 
-     - 
-     - 
+     - 163 s
+     -
+     -
+     -
    * - pd
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 14 s
    * - burst
+     - 113 s
+     - 114 s
      - 109 s
-     - 111 s
-     - 109 s
-     - 116 s
+     - 113 s
+   * - model
+     - 187 s
+     - 196 s
+     - 185 s
+     - 206 s
    * - selftest
-     - 16.9 min
-     - 17.2 min
-     - 16.3 min
-     - 18.1 min
+     - 15.0 min
+     - 15.9 min
+     - 15.0 min
+     - 15.8 min
+   * - logic (no corner)
+     - 41 s
+     -
+     -
+     -
+   * - flow (no corner)
+     - 84 s
+     -
+     -
+     -
 
-The whole ``.ci/run`` took 30 minutes (1,809 s), of which the spec check of labpulse60 took
-1,770 s. The self-test runs start once the other benches have been queued, so they set the
-length of the run. The vce bench is not in CI (see above) and takes about 50 s a corner.
-lp60_core's own configuration (DRC, LVS, extraction, core_gain and its fault) took under a
-minute.
+The sp, edge, wake, startup, det and pd figures are those of the CI run of acccf5a; the others
+are this CI run's. The whole ``.ci/run`` took 29.5 minutes (1,767 s), of which the spec check
+of labpulse60 took 1,693 s and its three faults 44 s. The self-test runs start once the other
+benches have been queued, so they set the length of the run. The vce bench is not in CI (see
+above) and takes about 50 s a corner. lp60_core's own configuration (DRC, LVS, extraction,
+core_gain and its fault) took under a minute. ``make datasheet`` takes about 6 minutes.

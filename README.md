@@ -49,9 +49,11 @@ corner, and the envelope model's parameters.
 | logic_bench, logic_reset | 0 | 0, 0 | | | | model and RTL |
 | flow violations, setup and hold slack | 0, >= 0 ns | 0, 0.88, 0.11 | | | | OpenROAD flow |
 
-The transistor and extracted figures are those of the CI run of commit acccf5a, whose circuits
-are unchanged since. The self-test, model, logic and flow figures come from `signoff sim` runs
-and `make datasheet` of commit 3196637. The datasheet has the other rows (stability, input
+Every figure in the table comes from the CI run of commit 1524c1f (`bash .ci/run` in a clean
+clone with an empty HOME, 29.5 minutes on 8 cores). It ended `SIGNOFF PASS` for labpulse60 (23
+of 23 rows) and for lp60_core, with the four planted faults caught (a Q1 emitter strap drawn
+short, the switch cell's DC block drawn with a tenth of its side, Q1's emitter inductor
+netlisted in nH, and the self-test's WAKE sample dropped). The datasheet has the other rows (stability, input
 match, start-up, power, power-down current, detector quiescent levels, comparator decisions).
 
 The self-test tone is -20 dBm. At -15 dBm the detector works on the straight part of its curve,
