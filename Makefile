@@ -52,7 +52,7 @@ crossings: all
 	signoff sim signoff/labpulse60.toml vce --corner typical,slow,slow_hot,fast --out build/crossings-vce
 	cat build/crossings/spec/table.md
 
-# PLACE AND ROUTE OF THE SEQUENCER
+# PLACE AND ROUTE OF THE SEQUENCER, DATASHEET PLOTS
 include flow/flow.mk
 include doc/datasheet.mk
 
