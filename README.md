@@ -56,7 +56,8 @@ short, the switch cell's DC block drawn with a tenth of its side, Q1's emitter i
 netlisted in nH, and the self-test's WAKE sample dropped). The datasheet has the other rows (stability, input
 match, start-up, power, power-down current, detector quiescent levels, comparator decisions).
 
-The self-test tone is -20 dBm. At -15 dBm the detector works on the straight part of its curve,
+Nothing stands in `signoff/pending`: every row of the specification is built and met, the two
+stretch rows included. The self-test tone is -20 dBm. At -15 dBm the detector works on the straight part of its curve,
 and a stage 12 dB under nominal still passed. The crossings of the specification's ranges are
 run once by `make crossings`, outside CI, and every row held there.
 
