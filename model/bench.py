@@ -6,7 +6,6 @@ SIGNOFF_DIR, SIGNOFF_TEMP and SIGNOFF_VDDL set. Every run goes into SIGNOFF_DIR,
 read from another bench or an earlier run.
 """
 
-import argparse
 import math
 import os
 import pathlib
@@ -20,11 +19,10 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from labpulse import envelope, fit, rawfile  # noqa: E402
+from labpulse import envelope, fit, ngspice, rawfile  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
 OSDI = ROOT / "build" / "model" / "lp60_envelope.osdi"
-KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 BIT_S = 400e-12
 BURST_BITS = 16
@@ -48,8 +46,7 @@ def environment(name):
 
 def spiceinit(folder):
     """The kit's OSDI models for runs started by hand, as its .spiceinit loads them."""
-    osdi = pathlib.Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = [f"osdi '{osdi / name}'" for name in KIT_OSDI]
+    lines = [f"osdi '{path}'" for path in ngspice.kit_osdi(environment("PDK_ROOT")).values()]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
@@ -67,12 +64,7 @@ def run(folder, name, values):
     errors = [line for line in output.splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
     if result.returncode != 0 or errors:
         raise BenchError(f"{name}.sp failed (exit {result.returncode}); {errors[:3]}; see {log}")
-    printed = {}
-    for line in output.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", line)
-        if match:
-            printed[match.group(1).lower()] = float(match.group(2))
-    return printed
+    return ngspice.printed_figures(output)
 
 
 def transient(folder, name):
@@ -99,10 +91,7 @@ def wake_constant(folder, values):
     plot = transient(folder, "wake")
     time, pd = plot["time"], plot["v(pd)"]
     current = plot["i(l.xstage.xle.l1)"]
-    falling = np.nonzero((pd[:-1] >= 0.5 * float(values["VDDL"])) & (pd[1:] < 0.5 * float(values["VDDL"])))[0]
-    if not len(falling):
-        raise BenchError("wake: the pd pin never falls")
-    release = float(time[falling[0] + 1])
+    release = fit.first_fall(time, pd, 0.5 * float(values["VDDL"]))
     settle = fit.settling_time(time, current, release, 150e-9)
     return settle, fit.wake_time_constant(settle)
 
@@ -212,9 +201,7 @@ def least_on_gain(plot, bits, carrier_hz):
     return envelope.burst_figures(gain, ones)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="model/bench.py")
-    parser.parse_args(argv)
+def main():
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     temp = float(environment("SIGNOFF_TEMP"))
     vddl = float(environment("SIGNOFF_VDDL"))

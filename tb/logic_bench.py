@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from labpulse import fit  # noqa: E402
+from labpulse import fit, ngspice  # noqa: E402
 from labpulse.envelope import MeasurementError  # noqa: E402
 
 TB = ROOT / "tb"
@@ -21,7 +21,6 @@ MODEL_OSDI = ROOT / "build" / "model" / "lp60_envelope.osdi"
 SEQUENCER_VVP = ROOT / "build" / "rtl" / "lp60_selftest.vvp"
 SEQUENCER_SOURCE = ROOT / "rtl" / "lp60_selftest.sv"
 COSIM = ROOT / "spice" / "lp60_selftest_cosim.spice"
-KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 VDDL = 1.2
 CELSIUS = 27
@@ -125,7 +124,6 @@ def cases(defaults):
 # and then runs on with its outputs low, so every such line voids the run.
 ERROR = re.compile(r"error|fatal|failed|aborted|timestep too small|no such command|unable to open|cannot open|"
                    r"Message:|mismatched|unrecognized|ignored", re.I)
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+at=\s*\S+)?\s*$", re.M)
 
 
 def pwl(points):
@@ -138,7 +136,7 @@ def kit_paths():
         "models": kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib",
         "cells": kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice",
     }
-    paths |= {name: kit / "libs.tech" / "ngspice" / "osdi" / name for name in KIT_OSDI}
+    paths |= ngspice.kit_osdi(kit.parent)
     for path in paths.values():
         if not path.is_file():
             raise BenchError(f"{path} is missing")
@@ -173,7 +171,7 @@ def simulate(folder, case, template, kit, defaults):
         "START": pwl(case.start),
         "PD": f"{case.pd * VDDL:g}",
         "PARAMETERS": " ".join(f"{name}={value:.6g}" for name, value in case.parameters.items()),
-        "PRE_OSDI": "\n".join(f"pre_osdi {path}" for path in [*(kit[name] for name in KIT_OSDI), MODEL_OSDI]),
+        "PRE_OSDI": "\n".join(f"pre_osdi {path}" for path in [*(kit[name] for name in ngspice.KIT_OSDI), MODEL_OSDI]),
         "STOP": f"{case.stop:.6g}",
         "MEASURES": "\n".join(measures),
     }
@@ -191,7 +189,7 @@ def simulate(folder, case, template, kit, defaults):
     if done.returncode != 0 or errors:
         raise BenchError(f"{case.name}: ngspice failed (exit {done.returncode}) {errors[:3]}; see {log}")
 
-    found = {name.lower(): float(value) for name, value in VALUE.findall(printed)}
+    found = ngspice.printed_figures(printed)
     missing = [check.label for check in case.checks if check.label not in found]
     if missing:
         raise BenchError(f"{case.name}: no value for {', '.join(missing)}; see {log}")
@@ -220,7 +218,7 @@ def reset_test(folder, source=SEQUENCER_SOURCE):
         done = subprocess.run(["vvp", "-n", str(program)], cwd=folder, stdout=output,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     printed = log.read_text(errors="replace")
-    found = {name: int(float(value)) for name, value in VALUE.findall(printed)}
+    found = {name: int(value) for name, value in ngspice.printed_figures(printed).items()}
     if done.returncode != 0 or "$finish called" not in printed:
         raise BenchError(f"the reset test did not finish (exit {done.returncode}); see {log}")
     if found.get("reset_checks", 0) <= 0 or "reset_unknowns" not in found:

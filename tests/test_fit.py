@@ -86,3 +86,11 @@ def test_trip_gain_round_trip():
     gain = 10 ** (4.0 / 20)
     offset = fit.detector_curve(2.0 * gain * incident, 0.9, 0.3, VT)
     assert fit.trip_gain_db(0.9, 0.3, 2.0, VT, float(offset), incident) == pytest.approx(4.0, abs=1e-3)
+
+
+def test_first_fall_finds_the_release_and_refuses_a_flat_pin():
+    time = np.arange(0, 20e-9, 10e-12)
+    pin = np.where(time < 10e-9, 1.2, 0.0)
+    assert fit.first_fall(time, pin, 0.6) == pytest.approx(10e-9, abs=11e-12)
+    with pytest.raises(MeasurementError):
+        fit.first_fall(time, np.full_like(time, 1.2), 0.6)

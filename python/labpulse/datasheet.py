@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib import ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import envelope, fit, rawfile, stability  # noqa: E402
+from . import envelope, fit, ngspice, rawfile, stability  # noqa: E402
 
 CORNERS = ["typical", "slow", "slow_hot", "fast"]
 COLOURS = {"typical": "tab:blue", "slow": "tab:green", "slow_hot": "tab:red", "fast": "tab:purple"}
@@ -41,11 +41,7 @@ def existing(path):
 def printed_figures(folder, names):
     """The figures a command bench printed as 'name = value' into its command.log."""
     log = existing(folder / "command.log")
-    printed = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", line)
-        if match:
-            printed[match.group(1)] = float(match.group(2))
+    printed = ngspice.printed_figures(log.read_text(errors="replace"))
     missing = [name for name in names if name not in printed]
     if missing:
         raise DatasheetError(f"{log} holds no {', '.join(missing)}")
@@ -142,11 +138,7 @@ def wake_plot(runs):
         folders.append(folder)
         plot = rawfile.read_plot(existing(folder / "wake.raw"), "transient")
         time, pd, current = plot["time"], plot["v(pd)"], plot["i(l.xstage.xle.l1)"]
-        middle = 0.5 * (pd.min() + pd.max())
-        falling = np.nonzero((pd[:-1] >= middle) & (pd[1:] < middle))[0]
-        if not len(falling):
-            raise DatasheetError(f"{folder / 'wake.raw'}: the pd pin never falls")
-        release = float(time[falling[0] + 1])
+        release = fit.first_fall(time, pd, 0.5 * (pd.min() + pd.max()))
         settle = fit.settling_time(time, current, release, WAKE_FINAL_FROM)
         final = float(np.mean(current[time >= WAKE_FINAL_FROM]))
 

@@ -110,6 +110,15 @@ def settling_time(time, value, start, final_from, fraction=0.02):
     return float(time[last + 1] - start)
 
 
+def first_fall(time, value, threshold):
+    """Time of the first sample under threshold after one at or above it."""
+    value = np.asarray(value, float)
+    falling = np.nonzero((value[:-1] >= threshold) & (value[1:] < threshold))[0]
+    if not len(falling):
+        raise MeasurementError("the waveform never falls through its threshold")
+    return float(np.asarray(time, float)[falling[0] + 1])
+
+
 def wake_time_constant(settle, fraction=0.02):
     """The single pole that settles to fraction in the same time."""
     return settle / math.log(1 / fraction)
