@@ -31,9 +31,9 @@ rload rf_out 0 50
 
 * ngspice cuts trtol to xtrtol (default 1) once an XSPICE event-driven instance is present,
 * which triples the time points on the carrier. The sequencer's bridges need no such accuracy,
-* so the ordinary truncation tolerance is restored. The idle sequencer's leakage is counted
-* by the pd bench, where it stands as kit cells.
-.option xtrtol=7
+* so the step control is ngspice's default (trapezoidal, trtol = 7, reltol = 1e-3).
+* The idle sequencer's leakage is counted by the pd bench, where it stands as kit cells.
+.option method=trap xtrtol=7 trtol=7 reltol=1e-3 vntol=1e-5 abstol=1e-10
 
 .control
 set num_threads=1

@@ -1,60 +1,53 @@
-labpulse60 RF stage S-parameters, both data states
-.include spice/lp60_inductor.spice
-.include spice/lp60_wire.spice
+labpulse60 RF stage S-parameters, both data states, supplies through a package inductance
 .include spice/lp60_core.spice
-.include spice/lp60_rfstage.spice
+.include spice/lp60_analog.spice
 .include sg13g2_stdcell.spice
 .include build/netlist/lp60_bias.spice
 .include build/netlist/lp60_driver.spice
 .include build/netlist/lp60_comparator.spice
-.param state=1
+.param state=1 package=0
 
-* SUPPLIES
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
+* SUPPLIES THROUGH THE PACKAGE
+* Both rails see the same bond and pin, 0.2 ohm in series with the swept inductance.
+vdd vdd_pin 0 {vdd}
+rvdd_bond vdd_pin vdd_bond 0.2
+lvdd_bond vdd_bond vdd {package}
+vddl vddl_pin 0 {vddl}
+rvddl_bond vddl_pin vddl_bond 0.2
+lvddl_bond vddl_bond vddl {package}
 
-* DATA THROUGH A KIT BUFFER AND THE DRIVER
+* DATA THROUGH A KIT BUFFER
 vlevel level 0 {state*vddl}
 xsource data level vddl 0 sg13g2_buf_4
-xdriver data 0 0 0 0 gate pd_l vddl 0 lp60_driver
 
-* BIAS
-xbias pd_l vb1 det_base det_sink icmp vdd vddl 0 lp60_bias
-xcomparator det rep icmp pd_l decision vddl 0 lp60_comparator
+* MACRO WITHOUT THE SEQUENCER, AND ITS PORTS
+xanalog rf_in rf_out data 0 0 0 0 decision vdd vddl 0 lp60_analog
 xload decision_buffered decision vddl 0 sg13g2_buf_1
-
-* STAGE AND PORTS
-xstage rf_in rf_out gate vb1 det_base det_sink det rep vdd 0 lp60_rfstage
 v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
 op
-let vce_q1 = v(xstage.mid) - v(xstage.emit)
-let vce_q2 = v(xstage.coll) - v(xstage.mid)
-let vce_max = vce_q2
-if vce_q1 > vce_q2
-  let vce_max = vce_q1
-end
+let vce_q1 = v(xanalog.xstage.mid) - v(xanalog.xstage.emit)
+let vce_q2 = v(xanalog.xstage.coll) - v(xanalog.xstage.mid)
 let ic_ma = -i(vdd)*1000
-print vce_q1 vce_q2 vce_max ic_ma
+print vce_q1 vce_q2 ic_ma
 
-* ON STATE
-sp lin 219 1e9 110e9
-write sp_on.raw S_1_1 S_1_2 S_2_1 S_2_2
-let s21_db = db(S_2_1)
-meas sp gain_ngspice_db find s21_db at=60e9
-set gain_on = $&gain_ngspice_db
-
-* OFF STATE
-alterparam state=0
-reset
-sp lin 219 1e9 110e9
-write sp_off.raw S_1_1 S_1_2 S_2_1 S_2_2
-let s21_db = db(S_2_1)
-meas sp off_ngspice_db find s21_db at=60e9
-let isolation_ngspice_db = $gain_on - off_ngspice_db
-print isolation_ngspice_db
+* SWEEPS
+* One file a case, sp_MODE_STATE_PACKAGE.raw, with the package inductances indexed from 0.
+set index = 0
+foreach package 0 0.1n 0.3n 1n
+  alterparam package = $package
+  foreach state 1 0
+    alterparam state = $state
+    reset
+    sp lin 219 1e9 110e9
+    set name = "sp_0_{$state}_{$index}.raw"
+    write $name S_1_1 S_1_2 S_2_1 S_2_2
+  end
+  let next = $index + 1
+  set index = "$&next"
+end
 .endc
 .end

@@ -1,8 +1,6 @@
 start-up of the reference with the supplies ramped and power-down held low, then a dip of vdd
-.include spice/lp60_inductor.spice
-.include spice/lp60_wire.spice
 .include spice/lp60_core.spice
-.include spice/lp60_rfstage.spice
+.include spice/lp60_analog.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES RAMPED FROM ZERO
@@ -19,22 +17,19 @@ vdata_level data_level 0 0
 xdata_buffer data data_level vddl 0 sg13g2_buf_4
 
 * MACRO WITHOUT THE SEQUENCER, NO RF
-xdriver data pd 0 0 0 gate pd_l vddl 0 lp60_driver
-xbias pd_l vb1 det_base det_sink icmp vdd vddl 0 lp60_bias
 rsource rf_in 0 50
-xstage rf_in rf_out gate vb1 det_base det_sink det rep vdd 0 lp60_rfstage
-rload rf_out 0 50
-xcomparator det rep icmp pd_l decision vddl 0 lp60_comparator
+xanalog rf_in rf_out data pd 0 0 0 decision vdd vddl 0 lp60_analog
 xload decision_buffered decision vddl 0 sg13g2_buf_1
+rload rf_out 0 50
 
 .control
 set num_threads=1
 * Q1's current is read as the current of its emitter inductor, which carries it all at DC.
-save l.xstage.xle.l1#branch
+save l.xanalog.xstage.xle.l1#branch
 tran 1n 2.3u 0 1n
-meas tran ic avg l.xstage.xle.l1#branch from=1.4u to=1.5u
-meas tran ic_in avg l.xstage.xle.l1#branch from=1.65u to=1.7u
-meas tran ic_dip avg l.xstage.xle.l1#branch from=2.2u to=2.3u
+meas tran ic avg l.xanalog.xstage.xle.l1#branch from=1.4u to=1.5u
+meas tran ic_in avg l.xanalog.xstage.xle.l1#branch from=1.65u to=1.7u
+meas tran ic_dip avg l.xanalog.xstage.xle.l1#branch from=2.2u to=2.3u
 let ic_ma = ic*1000
 let ic_during_dip_ma = ic_in*1000
 let ic_after_dip_ma = ic_dip*1000

@@ -1,8 +1,6 @@
 wake-up of the macro after its pd pin falls, Q1's current to within 2%
-.include spice/lp60_inductor.spice
-.include spice/lp60_wire.spice
 .include spice/lp60_core.spice
-.include spice/lp60_rfstage.spice
+.include spice/lp60_analog.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
@@ -17,23 +15,20 @@ xdata_buffer data data_level vddl 0 sg13g2_buf_4
 
 * MACRO WITHOUT THE SEQUENCER, NO RF
 * The sequencer's outputs are idle, so the driver follows the pins.
-xdriver data pd 0 0 0 gate pd_l vddl 0 lp60_driver
-xbias pd_l vb1 det_base det_sink icmp vdd vddl 0 lp60_bias
 rsource rf_in 0 50
-xstage rf_in rf_out gate vb1 det_base det_sink det rep vdd 0 lp60_rfstage
-rload rf_out 0 50
-xcomparator det rep icmp pd_l decision vddl 0 lp60_comparator
+xanalog rf_in rf_out data pd 0 0 0 decision vdd vddl 0 lp60_analog
 xload decision_buffered decision vddl 0 sg13g2_buf_1
+rload rf_out 0 50
 
 .control
 set num_threads=1
 * Q1's current is read as the current of its emitter inductor, which carries it all at DC.
-save v(pd) v(vddl) l.xstage.xle.l1#branch
+save v(pd) v(vddl) l.xanalog.xstage.xle.l1#branch
 tran 10p 160n 0 50p
 meas tran rail find v(vddl) at=5n
 meas tran t_release when v(pd)=0.5*rail fall=1
-meas tran ic_final avg l.xstage.xle.l1#branch from=150n to=160n
-let band = abs(l.xstage.xle.l1#branch - ic_final) - 0.02*abs(ic_final)
+meas tran ic_final avg l.xanalog.xstage.xle.l1#branch from=150n to=160n
+let band = abs(l.xanalog.xstage.xle.l1#branch - ic_final) - 0.02*abs(ic_final)
 meas tran t_settled when band=0 cross=last
 let settle_ns = (t_settled - t_release)*1e9
 let ic_final_ma = ic_final*1000

@@ -20,10 +20,10 @@ Block diagram
                  vdd 1.8 V                                   vddl 1.2 V
                     |
                     Lc                          data, pd ----------+
-    rf_in --Lb--Cin-+  |                                              v
+ rf_in --Lb--Cin-+  |                                              v
                  | coll ---Cout--- rf_out      lp60_selftest --> lp60_driver --gate----+
             Q1 (CE) |                          (test_en,          |                   |
-                 | Q2 (CB), base on vdd         data_test,        pd_l                |
+                 | Q2 (CB), base decoupled      data_test,        pd_l                |
                  Le |                           pd_test)          |                   v
                    +--- lp60_switch_cell (C2, L2, M1 beside C4) <-------------------- +
                    |                                              v

@@ -66,8 +66,11 @@ and Nx = 6 was taken because it puts the on-state peak at 60 GHz (61 GHz for Nx 
 
 * Input: Cin 0.4 pF, Q1's base fed from vb1 through a 2.02 kohm rppd, Lb 140 pH, Le 8 pH plus
   the 10 pH emitter wire estimate.
-* Q2's base on vdd through the base wire estimate, with Cdec (1.5 pF) to ground at the base.
-* Output: Lc 460 pH, Cout 28 fF.
+* Q2's base on vb2 through the base wire estimate, with Cdec (1.5 pF) from vb2 to ground and
+  Rfeed (1 kohm rppd) from vdd to vb2.
+* Output: Lc 460 pH from lc_top, Cout 28 fF. lc_top has its own bypass in the core, Cbypass
+  (1 pF) to ground and Cdamp (4 pF) in series with Rdamp (10 ohm rppd) to ground, and reaches
+  the vdd rail through a 20 um wire estimate.
 * Switch cell: C2 1 pF, L2 140 pH plus the 10 pH collector-to-cell wire estimate, M1
   sg13_lv_nmos 44 um in 22 fingers, C4 5 fF, 9.8 kohm rppd bleeds on la and lb, and C5 0.3 pF
   from the gate to ground.
@@ -163,6 +166,94 @@ followers at 1.34, 1.27, 1.27 and 1.42 V. At the slow-and-cold crossing with 1.8
 1.41 V, and at the crossing of slow transistors with fast passives, where the gain is highest,
 at 1.54 V. Every figure is under the 1.6 V of vce_max.
 
+Stable off state with a package
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first signed-off design was stable only with an ideal supply. Its off state is a 22 GHz
+amplifier (the cell's series branch looks like about 50 fF below 60 GHz and resonates with Lc),
+and Q2's base and the top of Lc both sat on vdd. With vdd and vddl through 0.1 to 1 nH and
+0.2 ohm the off state fell to K = -0.27 to -0.28 at typical, and the kick bench grew a 22 GHz
+ring from 0.16 to 0.25 Vpp (ring_ratio 1.49, ``sim kick typical`` before the repair).
+
+Two changes repair it, and neither touches the stage current:
+
+* Q2's base goes to vb2, a node of its own with Cdec (1.5 pF) to ground inside the core and
+  Rfeed (1 kohm) from vdd. The CB base is then a local capacitive ground that shares no
+  impedance with the supply. Rfeed carries only the base current, so the base stays within
+  about 10 mV of vdd, and its RC of 1.5 ns fits the wake budget.
+* lc_top, the top of Lc, gets its own bypass in the core: Cbypass (1 pF) holds it at AC ground
+  at 60 GHz, and Cdamp (4 pF) in series with Rdamp (10 ohm) damps its resonance with the
+  package inductance over 0.1 to 1 nH.
+
+The values were found with the sp bench's package sweep on the extracted core of the previous
+revision, with the new parts placed at the level above it (scratch runs, least K of both data
+states):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Base feed and lc_top bypass
+     - Corner
+     - Least K, 0.1 / 0.3 / 1 nH
+     - Gain at 60 GHz
+   * - none (first design)
+     - typical
+     - -0.27 / -0.28 / -0.27
+     - 10.92 dB
+   * - base feed only
+     - typical
+     - 1.53 / - / 0.60
+     - 9.54 to 10.41 dB
+   * - base feed, 2 pF undamped
+     - typical
+     - -0.19 / - / -0.30
+     - 10.81 dB
+   * - base feed, 2 pF with 5 ohm
+     - typical
+     - 1.72 / - / 1.03
+     - 10.73 dB
+   * - base feed, 4 pF with 5 ohm
+     - typical
+     - 2.18 / 2.06 / 2.10
+     - 10.73 dB
+   * - base feed, 1 pF and 4 pF with 10 ohm
+     - typical
+     - 2.20 / 2.12 / 1.83
+     - 10.80 dB
+   * - base feed, 1 pF and 4 pF with 10 ohm
+     - fast
+     - 1.92 / 1.68 / 1.43
+     - 11.42 dB
+   * - base feed, 1 pF and 3 pF with 10 ohm
+     - fast
+     - 1.78 / 1.55 / 1.29
+     - 11.41 dB
+   * - base feed, 1 pF and 2 pF with 20 ohm
+     - fast
+     - 1.45 / 0.92 / 0.74
+     - 11.42 dB
+
+An undamped bypass only moves the resonance with the package, and a base feed alone leaves the
+supply resonance in series with Lc. The bypass of 1 pF and 4 pF with 10 ohm was drawn. The direct 1 pF keeps
+the 60 GHz loss of the bypass low, and the bypass costs about 0.15 dB of gain against an ideal
+supply.
+
+The default mode keeps its off-state gain near 21 GHz. Damping it under 0 dB would take about
+32 ohm in Lc's cold end, which carries 6 mA and would cost about 0.6 dB at 60 GHz, more than
+slow_hot can spare. The sp bench prints the peak and its frequency as off_peak_db and
+off_peak_ghz, and the datasheet states them.
+
+The kick bench drives the off state from 10 ohm behind 0.8 nH with a 10 mV, 20 ps kick and
+1 nH and 0.2 ohm on both supplies, and prints ring_ratio, the peak-to-peak output from 5 to 6
+ns over that from 1 to 2 ns. A row of the project's own, kick_ring, holds it at 0.01 or less.
+Its steps are trapezoidal, so no numerical damping can hide a growing ring, and fixed at
+1.5 ps. With gear and tolerances of 1e-6 the unrepaired design gave 1.4891 in 182 s, with the
+trapezoidal steps 1.4848 in 40 s (scratch runs at typical).
+
+The planted fault base2_decap_on_vdd netlists Q2's base wire to vdd, the first design's
+arrangement, at the level above the core. It gives K = 0.69 at typical and 0.75 at fast with
+1 nH (scratch ``sim sp`` of the patched tree), so stability_k fails.
+
 Driver
 ------
 
@@ -257,9 +348,10 @@ Every figure is within 20% of 6 mA (4.8 to 7.2 mA). The bias and detectors draw 
 from vdd at typical, most of it QD's 1 mA, and the macro draws 16.3 mW in the on state (CI
 run, power bench).
 
-Q2's base is tied to vdd at the level above the core. Each millivolt of drop below vdd adds to
-Q2's DC VCE, which is otherwise its own VBE, and at the largest input the collector swings
-about 0.75 V above that. The first cut's vb2 generator (a PTAT drop of 0.18 to 0.30 V) is
+Q2's base is fed from vdd through Rfeed, which carries only Q2's base current (about 10 uA, so
+the base sits about 10 mV under vdd). Each millivolt of drop below vdd adds to Q2's DC VCE,
+which is otherwise its own VBE, and at the largest input the collector swings about 0.75 V
+above that. The first cut's vb2 generator (a PTAT drop of 0.18 to 0.30 V) is
 gone, and Q1 keeps 0.76 V of VCE at 1.71 V and -40 C.
 
 det_base is QDB's VBE plus 11 uA of the flat pq current in R2, and det_sink is a copy of the

@@ -8,7 +8,10 @@ held for the plan and was fixed in it before design work, or in the first cut. T
 whole circuit was then reviewed with its netlists, benches and figures, and short benches were
 rerun at corners of the reviewer's own (V1 to V5 and the lesser points L1 to L4). T1 was found
 by the envelope model's bench once it ran, and was not reviewed by anyone outside the design.
-No limit was eased.
+The signed-off design was reviewed once more with its extracted core (W1), and the second
+revision that answers it, a stable off state and a high-isolation mode, was reviewed as a plan
+(P1 to P5). The stable off state is built. The high-isolation mode is not built yet, so its
+rows name no run. No limit was eased.
 
 Each row names the test or run that covers it. A run named as ``signoff sim BENCH`` is the
 bench of ``signoff/labpulse60.toml`` at the corners given, and every bench row runs at every
@@ -209,3 +212,49 @@ corner of the locked configuration in CI (``signoff run``).
        12 dB low can still pass at fast (trip up to 13.0 dB under), which the datasheet states.
      - model bench (trip_below_nominal_db at every corner), logic bench (stuck_low and
        near_trip), selftest bench at -20 dBm at every corner.
+   * - W1
+     - The signed-off design was stable only with an ideal supply. With vdd through 100 pH and
+       0.1 ohm the off state fell to K = -0.28 near 18 GHz, and behind 10 ohm and 0.8 nH it
+       oscillated at 22.6 GHz, because Q2's base and the top of Lc both sat on vdd.
+     - serious
+     - Q2's base is fed from vdd through a 1 kohm rppd that carries only its base current, and
+       its 1.5 pF decap goes to gnd inside the core. The top of Lc has its own bypass in the
+       core, 1 pF direct and 4 pF in series with 10 ohm. Every stability figure is taken with
+       vdd and vddl through 0, 0.1, 0.3 and 1 nH in series with 0.2 ohm.
+     - sp bench (rows stability_k and stability_b1, least over both data states and the four
+       package inductances), kick bench (row kick_ring of the project's own), planted fault
+       base2_decap_on_vdd, every corner.
+   * - P1
+     - A fixed 0.25 V drop on Q2's base adds straight onto Q2's recorded VCE peaks and takes
+       them over 1.6 V at -10 dBm.
+     - serious
+     - No drop in the default mode: the feed resistor carries only Q2's base current, so the
+       base stays within about 10 mV of vdd. The drop belongs to the high-isolation mode alone.
+     - Default mode: vce bench in ``make crossings``. The high-isolation mode and its vce run
+       are not built yet and stand in signoff/pending.
+   * - P2
+     - Nothing damps the default mode's off-state gain near 21.5 GHz. Getting under 0 dB would
+       take about 32 ohm in Lc's cold end and 0.6 dB of gain.
+     - serious
+     - The default mode keeps its off-state peak, is held to K, B1 and a decaying kick with
+       the package, and prints the peak.
+     - sp bench (off_peak_db and off_peak_ghz printed at every corner, stated in the
+       datasheet), kick bench.
+   * - P3
+     - A Q3 smaller than Q2 breaks the steering (4.9% of the current left in Q2 at Nx = 2 at
+       slow_hot).
+     - serious
+     - Q3 at Nx = 6, the size of Q2.
+     - Not built yet. The high-isolation mode stands in signoff/pending.
+   * - P4
+     - The steer driver's budget did not close, and an input straight from the 1.08 V rail
+       leaves its HBT tail 0.06 to 0.14 V.
+     - minor
+     - About 1.3 mA and 2.5 mW, RC at most 30 ps, inputs through a level shift.
+     - Not built yet. The high-isolation mode stands in signoff/pending.
+   * - P5
+     - Q3 dumps about half of Q1's 60 GHz current into Lc's top, which the collector sees
+       through Lc.
+     - minor
+     - Q3's collector on its own vdd connection with a local bypass, away from Lc's top.
+     - Not built yet. The high-isolation mode stands in signoff/pending.

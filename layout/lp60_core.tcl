@@ -13,6 +13,13 @@ set cd_size 11.5
 set ch_size 14.0
 set r1_w 1.0                 ;# cascode base feed, rppd
 set r1_l 7.6
+set rfeed_w 1.0              ;# Q2 base feed from vdd, rppd
+set rfeed_l 3.6
+set cbypass_size 25.8        ;# Lc top bypass, direct
+set cdamp_size 51.6          ;# Lc top bypass, damped
+set rdamp_w 20.0             ;# its damping resistor, rppd
+set rdamp_l 0.5
+set rdamp_stacks 8           ;# vias from its pad to the damping cap's plate
 set rsw_w 0.5                ;# switch cell R1 and R2
 set rsw_l 19.0
 set rf_w 0.5                 ;# detector base feed
@@ -126,6 +133,10 @@ set cc_cell [cap $cc_size]
 set cd_cell [cap $cd_size]
 set ch_cell [cap $ch_size]
 set r1_cell [rppd $r1_w $r1_l 1]
+set rfeed_cell [rppd $rfeed_w $rfeed_l 1]
+set cbypass_cell [cap $cbypass_size]
+set cdamp_cell [cap $cdamp_size]
+set rdamp_cell [rppd $rdamp_w $rdamp_l 1]
 set rsw_cell [rppd $rsw_w $rsw_l 1]
 set rf_seg [snap [expr {double($rf_l) / $rf_segments}]]
 set rc_seg [snap [expr {double($rc_l) / $rc_segments}]]
@@ -548,10 +559,79 @@ rect m6 $rvx [expr {$rvy - $bridge}] [expr {$replica_x0 + $cc_plate / 2.0}] [exp
 rect m4 [expr {$rvx - 0.25}] [expr {$vdd_y + 0.1}] [expr {$rvx + 0.25}] $rvy
 via 3 $rvx [expr {$vdd_y + 0.4}]
 
+# Q2 BASE FEED
+# Left of R1, its lower end on the decoupling cap's top plate (vb2) by TopMetal1 and its upper
+# end up the left edge to the vdd line, clear of the input cap.
+set rfeed_hw [res_half_width $rfeed_w 1]
+set rfeed_x [expr {$r1x - $r1_hw - 1.0 - $rfeed_hw}]
+set rfeed_y [expr {$cdec_plate - [res_half_height $rfeed_l] - 1.0}]
+place $rfeed_cell $rfeed_x $rfeed_y
+set rfeed_pad_half [expr {$rfeed_w / 2.0 - 0.07}]
+set rfeed_top [expr {$rfeed_y + [res_pad $rfeed_l]}]
+set rfeed_bottom [expr {$rfeed_y - [res_pad $rfeed_l]}]
+set feed_y [expr {$rfeed_bottom - 2.0}]
+rect m2 [expr {$rfeed_x - $rfeed_pad_half}] [expr {$feed_y - 0.3}] [expr {$rfeed_x + $rfeed_pad_half}] \
+    [expr {$rfeed_bottom + 0.2}]
+stack $rfeed_x $feed_y 2 6
+rect m6 [expr {$rfeed_x - 0.85}] [expr {$feed_y - 0.85}] [expr {$cdec_left + 2.0}] [expr {$feed_y + 0.85}]
+
+set corridor_x [expr {$cin_left - 1.2}]
+rect m2 [expr {$corridor_x - 0.25}] [expr {$rfeed_top - 0.2}] [expr {$rfeed_x + $rfeed_pad_half}] \
+    [expr {$rfeed_top + 0.2}]
+rect m2 [expr {$corridor_x - 0.25}] [expr {$rfeed_top - 0.2}] [expr {$corridor_x + 0.25}] [expr {$vdd_y + 0.6}]
+via 2 $corridor_x [expr {$vdd_y + 0.4}]
+
+# Ring to the frame on the left
+set rfeed_ring_x [expr {$rfeed_x - $rfeed_w / 2.0 - 0.56}]
+rect m1 [expr {$cin_left - 4.0}] [expr {$rfeed_y - 0.3}] [expr {$rfeed_ring_x + 0.08}] [expr {$rfeed_y + 0.3}]
+
+# LC TOP BYPASS
+# A column right of the core: the damped cap at the bottom, its resistor above it, the direct
+# cap on top. lc_top is the two caps' top plates, joined on TopMetal1 over the resistor.
+set col_x0 [expr {max(max($xs0 + $c2_plate, $c5_x + $c5_plate / 2.0), $main_x0 + $d_width) + 2.0}]
+set cdamp_plate [cap_plate $cdamp_size]
+set cbypass_plate [cap_plate $cbypass_size]
+set col_cx [expr {$col_x0 + $cdamp_plate / 2.0}]
+set cdamp_y [expr {$cdamp_plate / 2.0}]
+place $cdamp_cell $col_cx $cdamp_y
+
+set rdamp_hw [res_half_width $rdamp_w 1]
+set rdamp_y [expr {$cdamp_plate + 0.5 + [res_half_height $rdamp_l]}]
+place $rdamp_cell $col_cx $rdamp_y
+set rdamp_pad_half [expr {$rdamp_w / 2.0 - 0.07}]
+set rdamp_bottom [expr {$rdamp_y - [res_pad $rdamp_l]}]
+set rdamp_top [expr {$rdamp_y + [res_pad $rdamp_l]}]
+
+set cbypass_y [expr {$rdamp_y + [res_half_height $rdamp_l] + 1.0 + $cbypass_plate / 2.0}]
+place $cbypass_cell $col_cx $cbypass_y
+
+# damp: resistor's lower pad to the damped cap's bottom plate, through several stacks
+set plate_edge [expr {$cdamp_plate - 0.3}]
+for {set k 0} {$k < $rdamp_stacks} {incr k} {
+    set x [expr {$col_cx - $rdamp_pad_half + 0.4 + $k * (2.0 * $rdamp_pad_half - 0.8) / ($rdamp_stacks - 1)}]
+    stack $x $plate_edge 2 5
+    rect m2 [expr {$x - 0.3}] $plate_edge [expr {$x + 0.3}] $rdamp_bottom
+}
+
+# gnd: resistor's upper pad, its ring and the direct cap's bottom plate, to the frame on the right
+set col_right [expr {$col_x0 + $cdamp_plate}]
+rect m2 [expr {$col_cx - $rdamp_pad_half}] [expr {$rdamp_top - 0.2}] [expr {$col_right + 2.0}] [expr {$rdamp_top + 0.2}]
+stack [expr {$col_right + 1.6}] $rdamp_top 1 2
+set rdamp_ring_x [expr {$col_cx + $rdamp_w / 2.0 + 0.56}]
+rect m1 [expr {$rdamp_ring_x - 0.08}] [expr {$rdamp_y - 0.3}] [expr {$col_right + 2.0}] [expr {$rdamp_y + 0.3}]
+set cbypass_right [expr {$col_cx + $cbypass_plate / 2.0}]
+stack [expr {$cbypass_right - 0.3}] [expr {$cbypass_y - $cbypass_plate / 2.0 + 0.3}] 1 5
+rect m1 [expr {$cbypass_right - 0.6}] [expr {$cbypass_y - $cbypass_plate / 2.0}] [expr {$col_right + 2.0}] \
+    [expr {$cbypass_y - $cbypass_plate / 2.0 + 0.6}]
+
+# lc_top: both top plates
+rect m6 [expr {$col_cx - 0.85}] [expr {$cdamp_y}] [expr {$col_cx + 0.85}] $cbypass_y
+pin lc_top m6 [expr {$col_cx - 0.85}] [expr {$cbypass_y - 0.85}] [expr {$col_cx + 0.85}] [expr {$cbypass_y + 0.85}]
+
 # FRAME
 # A ptap ring around the core carries gnd and the bias lines' pins sit at its left side.
 set x_min [expr {min(min($cin_left, $r1x - $r1_hw), $replica_x0) - 3.5}]
-set x_max [expr {max(max($xs0 + $c2_plate, $c5_x + $c5_plate / 2.0), $main_x0 + $d_width) + 2.0}]
+set x_max [expr {$col_right + 2.5}]
 set y_min -2.0
 set y_max [expr {$d_y0 + $d_height + 2.0}]
 ptap $x_min $y_min $x_max [expr {$y_min + 1.0}]
@@ -560,14 +640,14 @@ ptap $x_min $y_min [expr {$x_min + 1.0}] $y_max
 ptap [expr {$x_max - 1.0}] $y_min $x_max $y_max
 pin gnd m1 $x_min $y_min [expr {$x_min + 1.0}] [expr {$y_min + 1.0}]
 
+# The bias lines stop short of the bypass column.
+set lines_right [expr {$col_x0 - 1.0}]
 foreach {name y} [list vdd $vdd_y det_base $base_y det_sink $sink_y] {
-    rect m3 [expr {$x_min + 1.6}] $y [expr {$x_max - 1.6}] [expr {$y + 0.8}]
+    rect m3 [expr {$x_min + 1.6}] $y $lines_right [expr {$y + 0.8}]
     pin $name m3 [expr {$x_min + 1.6}] $y [expr {$x_min + 2.6}] [expr {$y + 0.8}]
 }
-rect m3 [expr {$x_min + 0.2}] $gnd_y [expr {$x_max - 0.2}] [expr {$gnd_y + 0.8}]
-foreach x [list [expr {$x_min + 0.5}] [expr {$x_max - 0.5}]] {
-    stack $x [expr {$gnd_y + 0.4}] 1 3
-}
+rect m3 [expr {$x_min + 0.2}] $gnd_y $lines_right [expr {$gnd_y + 0.8}]
+stack [expr {$x_min + 0.5}] [expr {$gnd_y + 0.4}] 1 3
 
 gds write $out_dir/lp60_core.gds
 quit -noprompt

@@ -90,7 +90,7 @@ def wake_constant(folder, values):
     run(folder, "wake", values)
     plot = transient(folder, "wake")
     time, pd = plot["time"], plot["v(pd)"]
-    current = plot["i(l.xstage.xle.l1)"]
+    current = plot["i(l.xanalog.xstage.xle.l1)"]
     release = fit.first_fall(time, pd, 0.5 * float(values["VDDL"]))
     settle = fit.settling_time(time, current, release, 150e-9)
     return settle, fit.wake_time_constant(settle)
@@ -117,14 +117,14 @@ def detector_fit(folder, values, vt):
     run(folder, "detector_sweep", values)
     plot = transient(folder, "detector_sweep")
     time = plot["time"]
-    difference = plot["v(det)"] - plot["v(rep)"]
+    difference = plot["v(xanalog.det)"] - plot["v(xanalog.rep)"]
     quiescent = window_mean(time, difference, 1e-9 - WINDOW, 1e-9)
-    det_quiescent = window_mean(time, plot["v(det)"], 1e-9 - WINDOW, 1e-9)
-    rep_quiescent = window_mean(time, plot["v(rep)"], 1e-9 - WINDOW, 1e-9)
+    det_quiescent = window_mean(time, plot["v(xanalog.det)"], 1e-9 - WINDOW, 1e-9)
+    rep_quiescent = window_mean(time, plot["v(xanalog.rep)"], 1e-9 - WINDOW, 1e-9)
     swings, rises, ratios = [], [], []
     for _, stop in SWEEP_STEPS:
         start = stop - WINDOW
-        swing = window_amplitude(time, plot["v(xstage.coll)"], start, stop)
+        swing = window_amplitude(time, plot["v(xanalog.xstage.coll)"], start, stop)
         swings.append(swing)
         rises.append(window_mean(time, difference, start, stop) - quiescent)
         ratios.append(swing / window_amplitude(time, plot["v(rf_out)"], start, stop))

@@ -1,17 +1,19 @@
 .subckt lp60_rfstage rf_in rf_out gate vb1 det_base det_sink det rep vdd gnd
 * mid, det_vdet and rep_vdet are probe pins of the core, for the benches only.
-xcore rf emit coll cell la lb gate vb1 base2 vdd det_base det_sink det rep rf_out vdd gnd mid det_vdet rep_vdet lp60_core
+xcore rf emit coll cell la lb gate vb1 base2 vb2 det_base det_sink det rep rf_out vdd gnd mid det_vdet rep_vdet lc_top
++ lp60_core
 
 * LUMPED INDUCTORS
 xlb rf_in rf lp60_inductor l=140p
 xle emit emit_wire lp60_inductor l=8p
-xlc vdd coll lp60_inductor l=460p
+xlc lc_top coll lp60_inductor l=460p
 xl2 la lb lp60_inductor l=140p
 
 * WIRE INDUCTANCE ESTIMATES
 * Layout must keep these runs within the lengths given here.
 xwire_emit emit_wire gnd lp60_wire len=20   ; Q1 emitter to ground, 20 um, 10 pH
-xwire_base2 base2 vdd lp60_wire len=10      ; Q2 base to its decoupling cap and vdd, 10 um, 5 pH
+xwire_base2 base2 vb2 lp60_wire len=10      ; Q2 base to its decoupling cap, 10 um, 5 pH
 xwire_cell coll cell lp60_wire len=20       ; collector to switch cell, 20 um, 10 pH
+xwire_lc_top lc_top vdd lp60_wire len=20    ; Lc's top and its bypass to the vdd rail, 20 um, 10 pH
 
 .ends lp60_rfstage

@@ -62,9 +62,65 @@ def test_short_sweep_fails():
 
 def test_post_reads_raw_files(cases, tmp_path, capsys):
     text = (cases / "two_port_ascii.raw").read_text()
-    (tmp_path / "sp_on.raw").write_text(text)
-    assert post.main(["sp", "--folder", str(tmp_path)]) == 1
-    assert "sp_off.raw" in capsys.readouterr().err
-    (tmp_path / "sp_off.raw").write_text(text)
-    assert post.main(["sp", "--folder", str(tmp_path)]) == 1  # 50 to 70 GHz only
+    (tmp_path / "sp_0_1_0.raw").write_text(text)
+    assert post.main(["sp", "--folder", str(tmp_path), "--packages", "1"]) == 1
+    assert "sp_0_0_0.raw" in capsys.readouterr().err
+    (tmp_path / "sp_0_0_0.raw").write_text(text)
+    assert post.main(["sp", "--folder", str(tmp_path), "--packages", "1"]) == 1  # 50 to 70 GHz only
     assert "stability band" in capsys.readouterr().err
+
+
+def test_post_needs_every_package(tmp_path, capsys):
+    assert post.main(["sp", "--folder", str(tmp_path)]) == 1
+    assert "sp_0_1_0.raw" in capsys.readouterr().err
+
+
+# PACKAGE INDUCTANCES AND MODES
+STABLE_ON, STABLE_OFF = flat(0.2, 0.01, 2.0, 0.1), flat(0.3, 0.01, 0.1, 0.3)
+UNSTABLE = flat(0.8 * np.exp(-1j * np.pi / 3), 0.1 * np.exp(1j * np.pi / 3), 3 * np.exp(2j * np.pi / 3), 0.7 * np.exp(-1j * np.pi / 6))
+
+
+def peaked_off(peak_ghz, peak):
+    s21 = np.full(len(BAND), 0.1, complex)
+    s21[np.argmin(abs(BAND - peak_ghz * 1e9))] = peak
+    return stability.network(BAND, np.full(len(BAND), 0.3), np.full(len(BAND), 0.01), s21, np.full(len(BAND), 0.3))
+
+
+@pytest.mark.parametrize("low", [0, 1])
+def test_least_gain_and_isolation_over_packages(low):
+    weak_on = flat(0.2, 0.01, 1.0, 0.1)  # 0 dB against 6 dB
+    cases = {(0, package): ((weak_on if package == low else STABLE_ON), STABLE_OFF) for package in (0, 1)}
+    figures = stability.package_figures(cases)
+    assert figures["gain_db"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["isolation_db"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["k_min"] == pytest.approx(min(figures["k_package0"], figures["k_package1"]))
+
+
+@pytest.mark.parametrize("where", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_one_unstable_case_sets_k(where):
+    mode, package = where
+    cases = {(m, p): (STABLE_ON, STABLE_OFF) for m in (0, 1) for p in (0, 1)}
+    cases[where] = (STABLE_ON, UNSTABLE)
+    figures = stability.package_figures(cases)
+    assert figures["k_min"] < 1
+    assert figures["k_min"] == pytest.approx(stability.rollett(UNSTABLE)[0].min())
+    suffix = "" if mode == 0 else "_iso"
+    assert figures[f"k{suffix}_package{package}"] == figures["k_min"]
+
+
+def test_off_peak_each_mode():
+    cases = {(0, 0): (STABLE_ON, peaked_off(21.5, 14.0)), (0, 1): (STABLE_ON, peaked_off(30.0, 2.0)),
+             (1, 0): (STABLE_ON, peaked_off(40.0, 0.5)), (1, 1): (STABLE_ON, peaked_off(80.0, 0.7))}
+    figures = stability.package_figures(cases)
+    assert figures["off_peak_db"] == pytest.approx(20 * np.log10(14.0))
+    assert figures["off_peak_ghz"] == pytest.approx(BAND[np.argmin(abs(BAND - 21.5e9))] / 1e9)
+    assert figures["off_peak_iso_db"] == pytest.approx(20 * np.log10(0.7))
+    assert figures["off_peak_iso_ghz"] == pytest.approx(BAND[np.argmin(abs(BAND - 80e9))] / 1e9)
+
+
+def test_missing_case_fails():
+    cases = {(0, 0): (STABLE_ON, STABLE_OFF), (0, 1): (STABLE_ON, STABLE_OFF), (1, 0): (STABLE_ON, STABLE_OFF)}
+    with pytest.raises(ValueError, match="missing"):
+        stability.package_figures(cases)
+    with pytest.raises(ValueError, match="default mode"):
+        stability.package_figures({(1, 0): (STABLE_ON, STABLE_OFF)})

@@ -11,7 +11,14 @@ base node RC 1.1 ns} 325 25 0 0 0.2 0.2 {}
 T {Nx=6, most gain at slow_hot,
 1 mA an emitter} 700 180 0 0 0.2 0.2 {}
 T {Nx=6, same density as Q1} 700 -20 0 0 0.2 0.2 {}
-T {1.5 pF, Q2 base AC ground} 420 -95 0 0 0.2 0.2 {}
+T {1.5 pF to gnd, Q2 base AC ground
+clear of the supply's inductance} 420 -95 0 0 0.2 0.2 {}
+T {1 kohm feed, carries only
+Q2's base current, RC 1.5 ns} 300 -250 0 0 0.2 0.2 {}
+T {1 pF, AC ground
+at 60 GHz} 990 -215 0 0 0.2 0.2 {}
+T {4 pF and 10 ohm damp the
+package resonance, 1 to 0.1 nH} 1110 -215 0 0 0.2 0.2 {}
 N 160 160 270 160 {}
 N 330 160 460 160 {}
 N 460 160 580 160 {}
@@ -30,6 +37,14 @@ N 400 -100 400 -80 {}
 N 160 -80 400 -80 {}
 N 620 160 680 160 {}
 N 620 -40 680 -40 {}
+N 160 -280 280 -280 {}
+N 280 -280 280 -250 {}
+N 280 -190 280 -160 {}
+N 900 -260 960 -260 {}
+N 960 -260 960 -230 {}
+N 960 -260 1080 -260 {}
+N 1080 -260 1080 -230 {}
+N 1080 -170 1080 -150 {}
 N 620 60 840 60 {}
 C {iopin.sym} 160 160 0 1 {name=p1 lab=rf}
 C {iopin.sym} 840 230 0 0 {name=p2 lab=emit}
@@ -37,6 +52,8 @@ C {iopin.sym} 840 -120 0 0 {name=p3 lab=coll}
 C {iopin.sym} 160 0 0 1 {name=p4 lab=vb1}
 C {iopin.sym} 160 -40 0 1 {name=p5 lab=base2}
 C {iopin.sym} 160 -160 0 1 {name=p6 lab=vb2}
+C {iopin.sym} 160 -280 0 1 {name=p9 lab=vdd}
+C {iopin.sym} 900 -260 0 1 {name=p10 lab=lc_top}
 C {iopin.sym} 160 -80 0 1 {name=p7 lab=gnd}
 C {iopin.sym} 840 60 0 0 {name=p8 lab=mid}
 C {sg13g2_pr/cap_cmim.sym} 300 160 3 0 {name=Cin model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
@@ -44,6 +61,13 @@ C {sg13g2_pr/rppd.sym} 460 60 0 0 {name=R1 w=1e-6 l=7.6e-6 model=rppd body=gnd s
 C {sg13g2_pr/npn13G2.sym} 600 160 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=6}
 C {sg13g2_pr/npn13G2.sym} 600 -40 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=6}
 C {sg13g2_pr/cap_cmim.sym} 400 -130 0 0 {name=Cdec model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 280 -220 0 0 {name=Rfeed w=1e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 960 -200 0 0 {name=Cbypass model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 -200 0 0 {name=Cdamp model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1080 -120 0 0 {name=Rdamp w=20e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 -170 0 0 {name=l5 lab=gnd}
+C {lab_pin.sym} 1080 -90 0 0 {name=l6 lab=gnd}
+C {lab_wire.sym} 1080 -160 0 0 {name=l7 lab=damp}
 C {lab_wire.sym} 460 160 0 0 {name=l1 lab=base1}
 C {lab_wire.sym} 620 60 0 0 {name=l2 lab=mid}
 C {lab_pin.sym} 680 160 2 0 {name=l3 lab=gnd}

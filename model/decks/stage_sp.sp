@@ -1,9 +1,7 @@
 labpulse60 model fit, S21 of the stage at 60 GHz in both data states
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/lp60_inductor.spice
-.include $ROOT/spice/lp60_wire.spice
-.include $ROOT/spice/lp60_rfstage.spice
+.include $ROOT/spice/lp60_analog.spice
 .include $STDCELL
 .param state=1
 
@@ -11,18 +9,13 @@ labpulse60 model fit, S21 of the stage at 60 GHz in both data states
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 
-* DATA THROUGH A KIT BUFFER AND THE DRIVER
+* DATA THROUGH A KIT BUFFER
 vlevel level 0 {state*vddl}
 xsource data level vddl 0 sg13g2_buf_4
-xdriver data 0 0 0 0 gate pd_l vddl 0 lp60_driver
 
-* BIAS AND COMPARATOR
-xbias pd_l vb1 det_base det_sink icmp vdd vddl 0 lp60_bias
-xcomparator det rep icmp pd_l decision vddl 0 lp60_comparator
+* MACRO WITHOUT THE SEQUENCER, AND ITS PORTS
+xanalog rf_in rf_out data 0 0 0 0 decision vdd vddl 0 lp60_analog
 xload decision_buffered decision vddl 0 sg13g2_buf_1
-
-* STAGE AND PORTS
-xstage rf_in rf_out gate vb1 det_base det_sink det rep vdd 0 lp60_rfstage
 v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -1,9 +1,7 @@
 labpulse60 model comparison, wake-up then a 2.5 Gb/s burst on the transistors
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/lp60_inductor.spice
-.include $ROOT/spice/lp60_wire.spice
-.include $ROOT/spice/lp60_rfstage.spice
+.include $ROOT/spice/lp60_analog.spice
 .include $STDCELL
 
 * SUPPLIES
@@ -17,16 +15,11 @@ xpd_buffer pd pd_level vddl 0 sg13g2_buf_4
 vdata_level data_level 0 pwl(0 0 56n 0 56.02n {vddl} 58.8n {vddl} 58.82n 0 61.2n 0 61.22n {vddl} 61.6n {vddl} 61.62n 0)
 xdata_buffer data data_level vddl 0 sg13g2_buf_4
 
-* MACRO WITHOUT THE SEQUENCER
-xdriver data pd 0 0 0 gate pd_l vddl 0 lp60_driver
-xbias pd_l vb1 det_base det_sink icmp vdd vddl 0 lp60_bias
-xcomparator det rep icmp pd_l decision vddl 0 lp60_comparator
-xload decision_buffered decision vddl 0 sg13g2_buf_1
-
-* -25 DBM SOURCE FROM 52 NS, 50 OHM LOAD
+* MACRO WITHOUT THE SEQUENCER, -25 DBM SOURCE FROM 52 NS, 50 OHM LOAD
 vrf rf_emf 0 sin(0 35.6m 60e9 52n)
 rsource rf_emf rf_in 50
-xstage rf_in rf_out gate vb1 det_base det_sink det rep vdd 0 lp60_rfstage
+xanalog rf_in rf_out data pd 0 0 0 decision vdd vddl 0 lp60_analog
+xload decision_buffered decision vddl 0 sg13g2_buf_1
 rload rf_out 0 50
 
 .control

@@ -70,12 +70,17 @@ def two_port(path, name):
 
 
 # S-PARAMETERS
+# The sp deck's last package case: vdd and vddl each through 1 nH and 0.2 ohm, in the default mode.
+PACKAGE = 3
+
+
 def sparameter_runs(runs):
     """(data high, data low, run folder) of every corner."""
     stages = {}
     for corner in CORNERS:
         folder = run_folder(runs, "sp", corner)
-        stages[corner] = (two_port(folder / "sp_on.raw", "on"), two_port(folder / "sp_off.raw", "off"), folder)
+        stages[corner] = (two_port(folder / f"sp_0_1_{PACKAGE}.raw", "on"), two_port(folder / f"sp_0_0_{PACKAGE}.raw", "off"),
+                          folder)
     return stages
 
 
@@ -137,7 +142,7 @@ def wake_plot(runs):
         folder = run_folder(runs, "model", corner)
         folders.append(folder)
         plot = rawfile.read_plot(existing(folder / "wake.raw"), "transient")
-        time, pd, current = plot["time"], plot["v(pd)"], plot["i(l.xstage.xle.l1)"]
+        time, pd, current = plot["time"], plot["v(pd)"], plot["i(l.xanalog.xstage.xle.l1)"]
         release = fit.first_fall(time, pd, 0.5 * (pd.min() + pd.max()))
         settle = fit.settling_time(time, current, release, WAKE_FINAL_FROM)
         final = float(np.mean(current[time >= WAKE_FINAL_FROM]))

@@ -21,8 +21,13 @@ def _two_port(path):
 
 
 def sp(arguments):
+    """Every case of the deck's sweeps, sp_MODE_STATE_PACKAGE.raw, state 1 on and 0 off."""
     folder = _folder(arguments)
-    return stability.sp_figures(_two_port(folder / "sp_on.raw"), _two_port(folder / "sp_off.raw"))
+    cases = {}
+    for mode in range(arguments.modes):
+        for package in range(arguments.packages):
+            cases[mode, package] = tuple(_two_port(folder / f"sp_{mode}_{state}_{package}.raw") for state in (1, 0))
+    return stability.package_figures(cases)
 
 
 def edge(arguments):
@@ -49,6 +54,8 @@ def main(argv=None):
     parser.add_argument("--data", default="v(data)", help="vector of the data pin")
     parser.add_argument("--bit-ps", type=float, default=400.0)
     parser.add_argument("--bits", type=int, default=16)
+    parser.add_argument("--modes", type=int, default=1, help="modes the sp deck sweeps, default first")
+    parser.add_argument("--packages", type=int, default=4, help="package inductances the sp deck sweeps")
     arguments = parser.parse_args(argv)
     try:
         figures = {"sp": sp, "edge": edge, "burst": burst}[arguments.bench](arguments)

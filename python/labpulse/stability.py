@@ -67,3 +67,44 @@ def sp_figures(on, off, carrier_hz=60e9, match_band=(58e9, 62e9), stability_band
     figures["k_min"] = min(least_k)
     figures["b1_min"] = min(least_b1)
     return {name: float(value) for name, value in figures.items()}
+
+
+def off_peak(off, band=(1e9, 110e9)):
+    """Largest off-state S21 over the band, in dB, and its frequency in Hz."""
+    inside = (off.f >= band[0] * 0.999) & (off.f <= band[1] * 1.001)
+    s21 = db(off.s[inside, 1, 0])
+    return float(s21.max()), float(off.f[inside][np.argmax(s21)])
+
+
+def package_figures(cases, carrier_hz=60e9):
+    """The sp bench's figures over the supply's package inductances and the macro's modes.
+
+    cases maps (mode, package) to the (on, off) two-ports of that case, mode 0 being the default mode
+    and mode 1 the high-isolation mode. Gain and isolation are the least over the package inductances,
+    S11 and the off-state peak the worst, and k_min and b1_min the least over every case.
+    """
+    modes = sorted({mode for mode, _ in cases})
+    packages = sorted({package for _, package in cases})
+    if 0 not in modes:
+        raise ValueError("no case of the default mode")
+    missing = [(mode, package) for mode in modes for package in packages if (mode, package) not in cases]
+    if missing:
+        raise ValueError(f"cases missing: {missing}")
+    figures, least_k, least_b1 = {}, [], []
+    for mode in modes:
+        suffix = "" if mode == 0 else "_iso"
+        each = [sp_figures(*cases[mode, package], carrier_hz) for package in packages]
+        peaks = [off_peak(cases[mode, package][1]) for package in packages]
+        peak_db, peak_hz = max(peaks)
+        figures[f"gain{suffix}_db"] = min(case["gain_db"] for case in each)
+        figures[f"isolation{suffix}_db"] = min(case["isolation_db"] for case in each)
+        figures[f"s11{suffix}_max_db"] = max(case["s11_max_db"] for case in each)
+        figures[f"off_peak{suffix}_db"] = peak_db
+        figures[f"off_peak{suffix}_ghz"] = peak_hz / 1e9
+        for package, case in zip(packages, each):
+            figures[f"k{suffix}_package{package}"] = case["k_min"]
+            least_k.append(case["k_min"])
+            least_b1.append(case["b1_min"])
+    figures["k_min"] = min(least_k)
+    figures["b1_min"] = min(least_b1)
+    return figures

@@ -1,0 +1,46 @@
+labpulse60 off state kicked behind a reactive source, supplies through 1 nH
+.include spice/lp60_core.spice
+.include spice/lp60_analog.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES THROUGH THE PACKAGE
+vdd vdd_pin 0 {vdd}
+rvdd_bond vdd_pin vdd_bond 0.2
+lvdd_bond vdd_bond vdd 1n
+vddl vddl_pin 0 {vddl}
+rvddl_bond vddl_pin vddl_bond 0.2
+lvddl_bond vddl_bond vddl 1n
+
+* DATA LOW THROUGH A KIT BUFFER
+vlevel level 0 0
+xsource data level vddl 0 sg13g2_buf_4
+
+* MACRO WITHOUT THE SEQUENCER
+* The source is 10 ohm behind 0.8 nH, the reactive source that made the first design's off
+* state oscillate at 22.6 GHz. The kick is 10 mV for 20 ps.
+vkick kick 0 pulse(0 10m 100p 5p 5p 20p 100n)
+rsource kick source 10
+lsource source rf_in 0.8n
+xanalog rf_in rf_out data 0 0 0 0 decision vdd vddl 0 lp60_analog
+xload decision_buffered decision vddl 0 sg13g2_buf_1
+rload rf_out 0 50
+
+* The late window holds picovolts once the kick has died away, so the absolute tolerances sit far
+* below the simulator's defaults. Trapezoidal steps add no numerical damping that could hide a
+* growing ring, and a loose truncation tolerance keeps them at 1.5 ps, 30 a period at 22 GHz.
+.option method=trap trtol=50 vntol=1e-12 abstol=1e-15
+
+.control
+set num_threads=1
+save v(rf_out)
+tran 1p 6n 0 1.5p
+meas tran early_max max v(rf_out) from=1n to=2n
+meas tran early_min min v(rf_out) from=1n to=2n
+meas tran late_max max v(rf_out) from=5n to=6n
+meas tran late_min min v(rf_out) from=5n to=6n
+let early_uv = (early_max - early_min)*1e6
+let late_uv = (late_max - late_min)*1e6
+let ring_ratio = late_uv/early_uv
+print early_uv late_uv ring_ratio
+.endc
+.end
