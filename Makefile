@@ -47,7 +47,7 @@ clean:
 CROSSINGS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
 
 crossings: all
-	signoff sim crossings/labpulse60_crossings.toml sp edge vce wake startup det pd --corner $(CROSSINGS) \
+	signoff sim crossings/labpulse60_crossings.toml sp kick edge vce wake startup det pd --corner $(CROSSINGS) \
 	    --samples 0 --out build/crossings
 	signoff sim signoff/labpulse60.toml vce --corner typical,slow,slow_hot,fast --out build/crossings-vce
 	cat build/crossings/spec/table.md

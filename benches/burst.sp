@@ -22,8 +22,8 @@ xrst_buffer st_rst_n rst_level vddl 0 sg13g2_buf_4
 vstart_level start_level 0 0
 xstart_buffer st_start start_level vddl 0 sg13g2_buf_4
 
-* MACRO, -25 DBM SOURCE FROM 52 NS, 50 OHM LOAD
-vrf rf_emf 0 sin(0 35.6m 60e9 52n)
+* MACRO, -25 DBM SOURCE FROM 55 NS, A NANOSECOND AHEAD OF THE FIRST BIT, 50 OHM LOAD
+vrf rf_emf 0 sin(0 35.6m 60e9 55n)
 rsource rf_emf rf_in 50
 xmacro rf_in rf_out data pd st_clk st_rst_n st_start st_done st_pass vdd vddl 0 lp60_modulator
 rload rf_out 0 50

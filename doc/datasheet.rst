@@ -33,7 +33,7 @@ Block diagram
     lp60_core (drawn): the cascode, the switch cell, Cout and both detectors
     lp60_bias: PTAT reference with a re-armed start-up, pd level shifter, Q1's mirror diode
 
-The core is drawn in Magic (91.9 by 91.4 um). The inductors Lb (140 pH), Le (8 pH), Lc (460 pH)
+The core is drawn in Magic (147.6 by 91.4 um). The inductors Lb (140 pH), Le (8 pH), Lc (460 pH)
 and L2 (140 pH) are lumped models with a Q of 12 at 60 GHz, placed outside the core.
 
 .. image:: lp60_core_layout.png

@@ -687,8 +687,13 @@ procedure drawn twice, side by side in the same orientation with the same wiring
 det_sink, vdd and gnd, and each of their resistor strings has a grounded dummy bar at both
 ends. A ptap frame runs round the core, with a ptap strip under Q1 and Q2.
 
-The core measures 91.9 by 91.4 um. Its runs that the wire estimates stand for are drawn
-shorter than the estimates: base2 to vb2 2.1 um (estimate 10 um), coll to cell 3.7 um (20 um)
+The core measures 147.6 by 91.4 um. The bypass of lc_top takes a column of its own at the
+right (Cdamp at the bottom, Rdamp above it, Cbypass on top, the two top plates joined on
+TopMetal1 over the resistor), and the bias lines stop short of it. Rfeed sits left of Q1's base
+resistor, its lower end on Cdec's top plate (vb2) by TopMetal1 and its upper end up the left
+edge to the vdd line. Rdamp reaches Cdamp's plate through eight via stacks, so the vias add
+little to its 10 ohm. The runs that the wire estimates stand for are drawn
+shorter than the estimates: base2 to vb2 (Q2's base to its decap) 2.1 um (estimate 10 um), coll to cell 3.7 um (20 um)
 and emit to gnd 1.2 um (20 um), centre to centre, so the estimates stay as upper bounds. The
 extracted core holds 177 fF of wiring capacitance (pex of the CI run). mid, det_vdet and
 rep_vdet are probe pins for the benches only.

@@ -25,7 +25,7 @@ DECKS = ROOT / "model" / "decks"
 OSDI = ROOT / "build" / "model" / "lp60_envelope.osdi"
 
 BIT_S = 400e-12
-BURST_BITS = 16
+PULSE_BITS = 2  # the pulse and the zero after it
 PRBS_BITS = 127
 PATTERN_START = 56e-9
 SELFTEST_EMF = 0.0632  # -20 dBm into 50 ohm, the self-test tone
@@ -246,12 +246,13 @@ def main():
     figures["trip_gain_db"] = trip
     figures["trip_below_nominal_db"] = gain_on - trip
 
-    # TRANSISTORS AGAINST THE MODEL ON ONE BURST
+    # TRANSISTORS AGAINST THE MODEL ON ONE PULSE
+    # The stage_edge run's 400 ps pulse after a long zero is the burst's weakest pattern, so the
+    # on-state gain at its centre is compared with the model's on the same pulse.
     values["PARAMETERS"] = model_parameters(parameters)
-    run(folder, "transistor_burst", values)
-    transistor_gain, _ = least_on_gain(transient(folder, "transistor_burst"), BURST_BITS, envelope.CARRIER_HZ)
-    run(folder, "model_burst", values)
-    model_gain, _ = least_on_gain(transient(folder, "model_burst"), BURST_BITS, None)
+    transistor_gain, _ = least_on_gain(transient(folder, "stage_edge"), PULSE_BITS, envelope.CARRIER_HZ)
+    run(folder, "model_edge", values)
+    model_gain, _ = least_on_gain(transient(folder, "model_edge"), PULSE_BITS, None)
     figures["transistor_gain_db"] = transistor_gain
     figures["model_gain_db"] = model_gain
     figures["gain_error_db"] = abs(model_gain - transistor_gain)
