@@ -471,9 +471,9 @@ det, rep and cmp_out, with logic thresholds at half of vlogic.
 The model bench fits every parameter at each corner from its own block runs: S21 at 60 GHz
 (sp), a single pole through each edge of the edge run's envelope between 10 and 90%, the wake
 run's 2% settling time over ln 50, a sweep of the input from -36 to -12 dBm in 6 dB steps for
-the detector curve, and a slow triangle and two steps on the comparator. It then runs the burst
-bench's pattern on the transistors and on the model and compares the least on-bit gain, which
-the fit never used. The defaults in the .va file are the typical column.
+the detector curve, and a slow triangle and two steps on the comparator. It then runs the edge
+run's 400 ps pulse after a long zero on the model and compares the gain at the pulse's centre
+with the transistors' own, which the fit never used. The defaults in the .va file are the typical column.
 
 .. list-table::
    :header-rows: 1

@@ -376,9 +376,10 @@ offset is 27.5 mV at typical, 21.6 mV at slow and 31.5 mV at fast (scratch runs)
 24 uA.
 
 The det bench runs the real stage (lp60_rfstage with the real bias, driver and comparator)
-behind a 50 ohm source. It holds 2 ns with no RF for the quiescent levels, then turns on a
--15 dBm tone with data low (off state) and raises data at 5.5 ns (on state), so the order is
-that of the self-test and the run never waits for the hold caps to discharge. Detector and
+behind a 50 ohm source. It starts from the operating point and holds 0.3 ns with no RF for
+the quiescent levels, then turns on a -15 dBm tone with data low (off state) and raises data at
+1.8 ns (on state), so the order is that of the self-test and the run never waits for the hold
+caps to discharge. It ends at 5.3 ns. Detector and
 replica quiescent levels over the 20 samples of each corner (CI run):
 
 .. list-table::
@@ -508,29 +509,41 @@ gates``).
 Self-test run time
 ~~~~~~~~~~~~~~~~~~
 
-The first cut's self-test took 34 minutes a corner. With the shorter sequence, 179 ns of
-carrier, the step control was chosen by measuring whole runs at typical (each passed, with
-st_done at 176.9 ns):
+The first cut's self-test took 34 minutes a corner, and the revision before this one 15 to
+18 minutes with gear steps under xtrtol = 10 and reltol = 2e-4. The sequence itself is at its
+minimum (SETTLE and WAKE cover the specification's 50 ns of wake-up after the synchroniser),
+so the levers were the tone and the step control. Whole runs at typical on the previous core,
+each passing, on the machine shared with other runs (scratch):
 
 .. list-table::
    :header-rows: 1
 
-   * - Step control
-     - Time points
+   * - Step control, tone
+     - Points accepted, rejected
      - Run time
-   * - xtrtol = 7
-     - not finished
-     - stopped after 16.5 CPU minutes
-   * - xtrtol = 10
-     - 297,700
-     - 21.7 min (schematic core)
-   * - xtrtol = 10, reltol = 2e-4
-     - 226,400
-     - 17.0 min (extracted core)
+   * - trapezoidal, fixed 1.39 ps (12 a period), tone from 0
+     - 129,447, 0
+     - 941 s
+   * - trapezoidal, trtol = 7, reltol = 1e-3, tone from 45 ns
+     - 66,566, 19,336
+     - 576 s
+   * - trapezoidal, trtol = 15, reltol = 1e-3, tone from 45 ns
+     - 50,341, 18,687
+     - 517 s
 
-The last is used. Its effect on accuracy was measured on the det bench with the same loosening
-(trtol = 10, reltol = 2e-4): the detector difference moved from 202 to 193 mV at typical and
-from 96 to 91 mV at slow_hot, about 5%, against a comparator threshold of 25 mV.
+The second, ngspice's own default step control with xtrtol restored to trtol, is used. The
+tester's tone comes on at 45 ns, 20 ns before the OFF sample's comparator level is taken, and
+stays on through ON, PD and WAKE, so the stage still wakes from PD with the tone present. The
+same step control on the det deck reads the detector difference 8% low (184 against 201 mV at
+typical, gear at 0.2 ps as the reference, scratch), about 0.7 dB of the self-test's trip, which
+lies 4.7 to 9.2 dB under nominal gain, so it cannot turn a good part's pass into a fail.
+
+The det deck uses trapezoidal steps fixed at 16 a carrier period with a loose truncation
+tolerance, which read the difference within 1.1% of gear at 0.2 ps (typical 199.9 against
+200.7 mV on a 6 ns deck, slow_hot 93.2 against 94.3 mV on the 5.3 ns deck, scratch). Steps of
+12 a period read 2.8% low at slow_hot and were not taken. The burst bench and the stage_edge
+deck of the model bench keep gear under the truncation-error control, because the default
+trapezoidal control read the burst's off bits at -7 dB against -11 dB.
 
 Envelope model
 --------------
@@ -538,24 +551,23 @@ Envelope model
 The model (model/lp60_envelope.va) and its bench (model/bench.py) are described in the
 datasheet, with their parameters at each corner. The bench's block runs are its own decks in
 model/decks, which include $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so they simulate the extracted
-core with the corner's models. The comparison is with a transistor run of the burst bench's
-pattern that the bench makes itself (the macro without the sequencer, which is held idle in the
-burst bench anyway), because benches share no results.
+core with the corner's models. The comparison is with the transistors' own transient: the
+stage_edge deck's 400 ps data pulse after a long zero, the burst's weakest pattern, whose gain
+at the pulse's centre is set against the model's on the same pulse (model_edge). It used to be
+a second transistor run of the burst bench's whole pattern, about 110 s a corner, which the
+pulse replaces at no cost because the edge fit runs it anyway.
 
-* The model's least on-bit gain is 0.12 to 0.25 dB above the transistors' over the corners
-  (model bench of commit 3196637, ``make datasheet``). Every one bit of the transistor burst
-  reads the same within 0.02 dB (burst bench, typical), so the difference is not settling but
-  lies between the small-signal S21 and the transient's gain at -25 dBm. We did not separate
-  the stage's own large-signal loss from the damping of the gear integration at about 40
-  points a carrier cycle.
+* The model's gain at the pulse's centre is 0.06 dB above the transistors' at typical (``sim
+  model typical`` of this revision). The small-signal S21 that the model is fitted from reads
+  slightly above the transient's gain at -25 dBm, as it did against the burst (0.12 to 0.25 dB
+  over the corners in the revision before).
 * The detector curve fits the five sweep points within 1% at typical (scratch read-back). The
   steps last 2 ns, and the difference still rises by about 2% after that, so the points read
   slightly low. Longer steps would add about 20 s a step to the bench.
 * The comparator's delay was first taken from a step back to 0 mV, which left it only the
   threshold as overdrive and read 5 to 7 ns. The steps now go to +60 and -60 mV, about the
   overdrive of the self-test at slow_hot, and give 2.6 to 3.9 ns.
-* The bench runs in about 4 minutes a corner, 80 s of it the detector sweep and 110 s the
-  transistor burst.
+* The detector sweep runs with the det deck's fixed trapezoidal steps.
 
 The logic bench (tb/logic_bench.py) runs the RTL in d_cosim with the cosim wrapper of the
 whole-circuit benches (kit buffers on every sequencer pin) around the model with its typical
@@ -575,14 +587,15 @@ density rules, which belong to the filled die. The flow takes about 90 s.
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench (sp, edge, vce, wake, startup, det without
-mismatch, pd) once at the crossings of the specification's ranges, from
+``make crossings`` runs each block's shortest bench (sp, kick, edge, vce, wake, startup, det
+without mismatch, pd) once at the crossings of the specification's ranges, from
 crossings/labpulse60_crossings.toml, which is kept out of signoff/ because CI runs that folder
 whole. The crossings are slow and cold at 1.89 V and 1.32 V (ss, -40 C, wcs passives and
 HBTs), fast and hot at 1.71 V and 1.08 V (ff, 85 C, bcs), slow transistors with fast passives
 (ss, -40 C, 1.71 V and 1.08 V, res, cap and hbt bcs) and fast transistors with slow passives
 (ff, 85 C, 1.89 V and 1.32 V, wcs). Slow and hot is a corner of its own. Figures from ``make
-crossings`` of commit acccf5a, on the extracted core:
+crossings`` of commit 76cb018, on the extracted core, in
+the default mode:
 
 .. list-table::
    :header-rows: 1
@@ -592,61 +605,71 @@ crossings`` of commit acccf5a, on the extracted core:
      - fast and hot, 1.71 V
      - slow transistors, fast passives
      - fast transistors, slow passives
-   * - gain
-     - 11.19 dB
-     - 10.57 dB
-     - 12.44 dB
-     - 8.62 dB
-   * - isolation
-     - 23.07 dB
-     - 22.91 dB
-     - 23.14 dB
-     - 22.53 dB
-   * - least K
-     - 3.57
-     - 5.01
-     - 5.40
-     - 3.72
+   * - gain (least over 0 to 1 nH)
+     - 10.96 dB
+     - 10.30 dB
+     - 12.17 dB
+     - 8.41 dB
+   * - isolation (least over 0 to 1 nH)
+     - 22.86 dB
+     - 22.59 dB
+     - 22.82 dB
+     - 22.32 dB
+   * - least K, 0 / 0.1 / 0.3 / 1 nH
+     - 4.19 / 2.58 / 2.23 / 1.91
+     - 5.37 / 2.04 / 1.79 / 1.47
+     - 5.43 / 1.68 / 1.32 / 1.05
+     - 4.46 / 3.56 / 3.32 / 2.92
    * - least B1
-     - 1.87e-5
-     - 1.27e-5
-     - 1.27e-5
-     - 1.85e-5
+     - 2.47e-5
+     - 1.68e-5
+     - 1.68e-5
+     - 2.45e-5
+   * - off-state S21 peak
+     - 21.96 dB at 20.5 GHz
+     - 22.73 dB at 21.5 GHz
+     - 24.20 dB at 21.5 GHz
+     - 20.58 dB at 20.5 GHz
+   * - kick ring_ratio
+     - 8.5e-8
+     - 2.9e-8
+     - 1.2e-7
+     - 5.9e-8
    * - worst S11, 58 to 62 GHz
-     - -9.90 dB
-     - -11.25 dB
-     - -12.71 dB
-     - -9.34 dB
+     - -9.79 dB
+     - -11.04 dB
+     - -12.51 dB
+     - -9.24 dB
    * - envelope rise
-     - 32.5 ps
-     - 36.0 ps
-     - 39.1 ps
-     - 27.8 ps
+     - 32.1 ps
+     - 35.5 ps
+     - 38.4 ps
+     - 27.7 ps
    * - envelope fall
-     - 28.0 ps
+     - 27.9 ps
      - 27.3 ps
      - 27.8 ps
-     - 29.1 ps
+     - 29.0 ps
    * - wake
      - 28.9 ns
      - 29.0 ns
      - 37.0 ns
-     - 25.9 ns
+     - 26.0 ns
    * - Q1 current after start-up and dip
      - 5.48 mA
-     - 6.78 mA
+     - 6.77 mA
      - 6.35 mA
-     - 5.66 mA
+     - 5.65 mA
    * - power-down current
      - 0.008 uA
      - 2.27 uA
      - 0.003 uA
      - 2.75 uA
    * - detector difference, no mismatch
-     - 198 mV
-     - 206 mV
-     - 267 mV
-     - 125 mV
+     - 197 mV
+     - 201 mV
+     - 261 mV
+     - 123 mV
    * - comparator decisions
      - 1
      - 1
@@ -664,14 +687,18 @@ crossings`` of commit acccf5a, on the extracted core:
      - 0.72 V
    * - peak VCE of Q2 at -10 dBm
      - 1.41 V
-     - 1.37 V
-     - 1.54 V
-     - 1.18 V
+     - 1.36 V
+     - 1.52 V
+     - 1.20 V
    * - peak VCE of the followers at -10 dBm
      - 1.44 V
      - 1.25 V
      - 1.27 V
      - 1.41 V
+
+The thinnest figure is K with 1 nH at the crossing of slow transistors with fast passives
+(1.05). The same run put Q2's peak VCE at -10 dBm at 1.39, 1.30, 1.11 and 1.46 V at the four
+corners, so the default mode's largest input stays -10 dBm.
 
 Every row holds at every crossing, and no block stopped working there.
 
@@ -876,6 +903,30 @@ Design failures
        the comparator to fall, and ngspice ran two threads.
      - The off state comes first, as in the self-test, and every deck sets one thread: about
        52 s a sample.
+   * - The first signed-off design fell to K = -0.28 in the off state with 0.1 to 1 nH on vdd,
+       and the kick bench's ring grew from 0.16 to 0.25 Vpp (ring_ratio 1.49, typical).
+     - Q2's base and the top of Lc both sat on vdd, so the CB base saw the package inductance
+       and shared it with Lc's supply end. Every earlier bench fed vdd from an ideal source.
+     - Q2's base on its own decap to gnd with a 1 kohm feed from vdd, a damped bypass at
+       lc_top, and every stability figure taken with the package.
+   * - An undamped 2 pF bypass at Lc's top left K at -0.19 to -0.30 (scratch sp, typical).
+     - The bypass only moved the supply resonance with the package inductance.
+     - 4 pF in series with 10 ohm beside a direct 1 pF.
+   * - LVS merged the damping node with vdd once the bypass column was drawn.
+     - The bias lines on Metal3 ran across the whole width and touched the Metal3 pads of the
+       via stacks from Rdamp to Cdamp's plate.
+     - The bias lines stop 1 um short of the column.
+   * - The kick bench took 182 s a run with gear and tolerances of 1e-6.
+     - The tight relative tolerance drove the truncation-error control to small steps.
+     - Trapezoidal steps fixed at 1.5 ps, with only the absolute tolerances tightened.
+   * - The burst bench read its off bits at -7 dB against -11 dB, and the det deck its
+       difference 8% low, under ngspice's default trapezoidal step control.
+     - The control took about six points a carrier period on the tone.
+     - The burst keeps gear under the truncation-error control, and the det deck takes fixed
+       trapezoidal steps of 16 a period (within 1.1% of gear at 0.2 ps).
+   * - The planted fault emitter_inductor_unit no longer applied to the stage's netlist.
+     - Its context line held Lc's old connection to vdd.
+     - The patch was written again against the new netlist.
 
 Run times
 ---------

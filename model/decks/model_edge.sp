@@ -18,7 +18,7 @@ nmacro data pd idle idle idle rf_in rf_out det rep decision lp60_macro
 .control
 set num_threads=1
 pre_osdi $OSDI
-tran 1p 1.3n 0 1p
+tran 1p 1.6n 0 1p
 write model_edge.raw v(rf_out) v(rf_emf) v(data)
 .endc
 .end

@@ -22,7 +22,7 @@ rload rf_out 0 50
 .control
 set num_threads=1
 save v(rf_out) v(rf_emf) v(data)
-tran 0.4p 1.3n 0 0.4p
+tran 0.4p 1.6n 0 0.4p
 write stage_edge.raw v(rf_out) v(rf_emf) v(data)
 .endc
 .end

@@ -87,7 +87,7 @@ pytest) and the Debian packages it uses before calling it.
 | Folder | Holds |
 |---|---|
 | xschem/ | leaf blocks drawn by hand, netlisted to build/netlist/ by `make netlists` |
-| spice/ | the levels above the leaves: inductor and wire models, lp60_core, lp60_rfstage, lp60_modulator, the sequencer hook-ups |
+| spice/ | the levels above the leaves: inductor and wire models, lp60_core, lp60_rfstage, lp60_analog (the macro less its sequencer, which every deck instantiates), lp60_modulator, the sequencer hook-ups |
 | layout/ | the Magic Tcl script of lp60_core and its KLayout helpers, built to build/gds/ by `make layout` |
 | crossings/ | the configuration of the crossings, kept out of signoff/ because CI runs that folder whole |
 | benches/ | one ngspice deck a bench |
