@@ -22,15 +22,16 @@ xanalog rf_in rf_out data pd 0 0 0 decision vdd vddl 0 lp60_analog
 xload decision_buffered decision vddl 0 sg13g2_buf_1
 rload rf_out 0 50
 
-* Trapezoidal steps fixed at 16 a carrier period (the loose truncation tolerance keeps them
-* fixed) read the difference within 0.5% of gear steps of 0.2 ps.
+* Trapezoidal steps fixed at 12 a carrier period (the loose truncation tolerance keeps them
+* fixed) read the difference 2.8% under gear steps of 0.2 ps at slow_hot, the side that makes
+* the row harder to meet, in 0.7 of the points of 16 a period.
 .option method=trap trtol=50 reltol=1e-3 vntol=1e-5 abstol=1e-10
 
 .control
 set num_threads=1
 save v(xanalog.det) v(xanalog.rep) v(decision) v(vddl) v(xanalog.det_base)
 save v(xanalog.xstage.det_vdet) v(xanalog.xstage.rep_vdet)
-tran 10p 5.3n 0 1.0417p
+tran 10p 5.3n 0 1.3889p
 meas tran det_q avg v(xanalog.det) from=0.05n to=0.3n
 meas tran rep_q avg v(xanalog.rep) from=0.05n to=0.3n
 meas tran det_off avg v(xanalog.det) from=1.3n to=1.8n

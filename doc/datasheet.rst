@@ -308,11 +308,34 @@ Curves
 .. image:: lp60_sparameters.png
 
 S21 and S11 of the stage with the extracted core at typical in both data states, and S21 of
-the other corners (``make datasheet``). Note the off-state gain peak of about +23 dB near
-21.5 GHz at every corner. Below its series resonance the cell is a capacitance on the
-collector, which tunes Lc to about 21 GHz. The stage stays unconditionally stable (K > 1 from 1
-to 110 GHz in both states), but energy near 21 GHz at rf_in is amplified while the carrier is
-off, so the source driving rf_in must be clean there.
+the other corners, with vdd and vddl each fed through 1 nH and 0.2 ohm (``make datasheet``).
+The dip near 3 GHz is the supply's resonance with the bypass at the top of Lc, which its
+10 ohm damps.
+
+Note the off-state gain peak near 21 GHz at every corner. Below its series resonance the cell
+is a capacitance on the collector, which tunes Lc to about 21 GHz. The peak is the largest
+off-state S21 from 1 to 110 GHz over the four package inductances (sp bench, CI run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Off-state peak
+     - At
+   * - typical
+     - OFFPEAK_typical
+   * - slow
+     - OFFPEAK_slow
+   * - slow_hot
+     - OFFPEAK_slow_hot
+   * - fast
+     - OFFPEAK_fast
+
+The stage stays unconditionally stable (K > 1 and B1 > 0 from 1 to 110 GHz in both states)
+with vdd and vddl each fed through any of 0, 0.1, 0.3 and 1 nH in series with 0.2 ohm, and a
+10 mV, 20 ps kick into the off state from 10 ohm behind 0.8 nH dies away with 1 nH on both
+supplies. Energy near 21 GHz at rf_in is still amplified while the carrier is off, so the
+source driving rf_in must be clean there.
 
 .. image:: lp60_burst.png
 
@@ -321,8 +344,9 @@ and -25 dBm, after wake-up (burst bench, ``make datasheet``). From the data pin 
 envelope takes 330 ps on a rising edge and 313 ps on a falling one, almost all of it in the
 driver.
 
-The Touchstone files of the stage with the extracted core at typical, both data states, are
-written by ``make datasheet`` to build/datasheet/lp60_rfstage_on.s2p and lp60_rfstage_off.s2p.
+The Touchstone files of the stage with the extracted core at typical, both data states, with
+1 nH and 0.2 ohm on both supplies, are written by ``make datasheet`` to
+build/datasheet/lp60_rfstage_on.s2p and lp60_rfstage_off.s2p.
 They include the lumped inductors and the bias, driver and comparator, as the sp bench does.
 
 Power-down and wake-up

@@ -538,10 +538,11 @@ same step control on the det deck reads the detector difference 8% low (184 agai
 typical, gear at 0.2 ps as the reference, scratch), about 0.7 dB of the self-test's trip, which
 lies 4.7 to 9.2 dB under nominal gain, so it cannot turn a good part's pass into a fail.
 
-The det deck uses trapezoidal steps fixed at 16 a carrier period with a loose truncation
-tolerance, which read the difference within 1.1% of gear at 0.2 ps (typical 199.9 against
-200.7 mV on a 6 ns deck, slow_hot 93.2 against 94.3 mV on the 5.3 ns deck, scratch). Steps of
-12 a period read 2.8% low at slow_hot and were not taken. The burst bench and the stage_edge
+The det deck uses trapezoidal steps fixed at 12 a carrier period with a loose truncation
+tolerance. Against gear at 0.2 ps they read the difference 2.8% low at slow_hot (91.6 against
+94.3 mV, nominal sample, scratch), on the side that makes the row harder to meet, where 16 a
+period read 1.1% low (93.2 mV) in 1.4 times the points. The model bench's detector sweep keeps
+16 a period, because its points set the model's detector curve. The burst bench and the stage_edge
 deck of the model bench keep gear under the truncation-error control, because the default
 trapezoidal control read the burst's off bits at -7 dB against -11 dB.
 
