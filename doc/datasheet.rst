@@ -116,9 +116,9 @@ Operating conditions
    * - Source and load
      - 50 ohm
 
-At -10 dBm Q2's collector-emitter voltage peaks at 1.46 V at the fast corner and at 1.54 V at
-the worst crossing (slow transistors with fast passives), and the detector followers at 1.42 V,
-under the npn13G2's 1.6 V (vce bench, ``make crossings`` of commit acccf5a). A larger input
+At -10 dBm Q2's collector-emitter voltage peaks at 1.46 V at the fast corner and at 1.52 V at
+the worst crossing (slow transistors with fast passives), and the detector followers at 1.44 V,
+under the npn13G2's 1.6 V (vce bench, ``make crossings`` of commit 76cb018). A larger input
 takes Q2 past its rating.
 
 The corners are typical (tt, 1.8 V, 1.2 V, 27 C), slow (ss, 1.71 V, 1.08 V, -40 C, passives
@@ -128,11 +128,14 @@ bcs).
 Electrical characteristics
 --------------------------
 
-The limits are those of the specification. Unless a row says otherwise, the figures come from
-the CI run of commit 1524c1f (``bash .ci/run`` in a clean clone with an empty HOME, 29.5
-minutes on 8 cores), which ended ``SIGNOFF PASS``. Rows marked extracted simulate the drawn core after Magic
-extraction, with the bias, driver and comparator as schematics. Mismatch rows give the mean
-less three sigma (detector difference) or the worst of 20 fixed-seed samples.
+The limits are those of the specification, except the kick row, which is the project's own.
+Unless a row says otherwise, the figures come from the CI run of commit 177d113 (``bash
+.ci/run`` in a clean clone with an empty HOME, 24.5 minutes on 8 cores), which ended ``SIGNOFF
+PASS`` for labpulse60 and lp60_core. Rows marked extracted simulate the drawn core after Magic
+extraction, with the bias, driver and comparator as schematics. The sp rows are the least (or
+for S11 the worst) over vdd and vddl each fed through 0, 0.1, 0.3 and 1 nH in series with
+0.2 ohm, in both data states. Mismatch rows give the mean less three sigma (detector
+difference) or the worst of 20 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -147,73 +150,80 @@ less three sigma (detector difference) or the worst of 20 fixed-seed samples.
      - From
    * - On-state gain, S21 at 60 GHz
      - >= 6 dB
-     - 10.96
-     - 9.77
-     - 7.20
-     - 11.58
+     - 10.70
+     - 9.56
+     - 6.99
+     - 11.29
      - extracted, sp bench
    * - On/off isolation at 60 GHz
      - >= 20 dB
-     - 23.28
-     - 22.01
-     - 21.12
-     - 23.66
+     - 23.02
+     - 21.81
+     - 20.95
+     - 23.37
      - extracted, sp bench
    * - Stability K, 1 to 110 GHz, both states (least)
      - > 1
-     - 4.24
-     - 3.57
-     - 3.66
-     - 5.08
+     - 1.78
+     - 1.94
+     - 2.95
+     - 1.45
      - extracted, sp bench
    * - Stability B1, 1 to 110 GHz, both states (least)
      - > 0
-     - 1.6e-5
-     - 1.9e-5
-     - 1.9e-5
-     - 1.3e-5
+     - 2.1e-5
+     - 2.5e-5
+     - 2.5e-5
+     - 1.7e-5
      - extracted, sp bench
+   * - Off-state ring after a kick, 5 to 6 ns over 1 to 2 ns (project's own row)
+     - <= 0.01
+     - 4.1e-8
+     - 7.7e-8
+     - 8.7e-8
+     - 2.7e-8
+     - extracted, kick bench
    * - S11, 58 to 62 GHz (stretch)
      - <= -7 dB
-     - -10.45
-     - -9.81
-     - -9.23
-     - -11.45
+     - -10.30
+     - -9.70
+     - -9.12
+     - -11.24
      - extracted, sp bench
    * - Envelope rise, 10 to 90%, 400 ps pulse
      - <= 120 ps
-     - 34.1
-     - 40.8
-     - 42.7
-     - 30.2
+     - 33.9
+     - 40.7
+     - 42.6
+     - 29.6
      - extracted, edge bench
    * - Envelope fall, 90 to 10%
      - <= 120 ps
-     - 27.4
-     - 32.0
-     - 35.7
-     - 26.9
+     - 27.3
+     - 31.9
+     - 35.5
+     - 26.8
      - extracted, edge bench
    * - Wake-up, Q1 current within 2% after pd falls
      - <= 50 ns
-     - 27.7
-     - 31.7
-     - 29.8
+     - 27.8
+     - 31.8
+     - 29.9
      - 26.7
      - transistors, wake bench
    * - Q1 current after the supply ramp
      - >= 3 mA
-     - 6.14
-     - 5.25
-     - 5.37
-     - 7.09
+     - 6.13
+     - 5.24
+     - 5.36
+     - 7.08
      - transistors, startup bench
    * - Detector difference at -15 dBm, mean - 3 sigma
      - >= 50 mV
-     - 177
-     - 142
-     - 78.6
-     - 206
+     - 174
+     - 139
+     - 77.3
+     - 205
      - transistors, det bench, 20 samples
    * - Comparator decisions, both states, every sample
      - 1
@@ -225,20 +235,20 @@ less three sigma (detector difference) or the worst of 20 fixed-seed samples.
    * - Detector quiescent, lowest
      - >= 0.15 V
      - 0.202
-     - 0.192
-     - 0.188
+     - 0.193
+     - 0.189
      - 0.197
      - transistors, det bench, 20 samples
    * - Detector quiescent, highest
      - <= 0.30 V
      - 0.255
      - 0.239
-     - 0.252
-     - 0.266
+     - 0.259
+     - 0.272
      - transistors, det bench, 20 samples
    * - On-state power, both rails
      - <= 25 mW
-     - 16.3
+     - 16.2
      -
      -
      -
@@ -252,10 +262,10 @@ less three sigma (detector difference) or the worst of 20 fixed-seed samples.
      - transistors, pd bench (fast, 85 C only)
    * - Least on-bit gain of a 2.5 Gb/s burst
      - >= 6 dB
-     - 10.73
-     - 9.51
-     - 6.96
-     - 11.46
+     - 10.49
+     - 9.32
+     - 6.78
+     - 11.18
      - whole circuit, burst bench
    * - Self-test passes on one -20 dBm tone
      - 1
@@ -264,19 +274,19 @@ less three sigma (detector difference) or the worst of 20 fixed-seed samples.
      - 1
      - 1
      - whole circuit, selftest bench
-   * - Model on-bit gain against the transistors
+   * - Model gain at a pulse's centre against the transistors
      - <= 1 dB
-     - 0.23
-     - 0.25
-     - 0.23
-     - 0.12
+     - 0.06
+     - 0.09
+     - 0.08
+     - 0.02
      - model, model bench
    * - On/off ratio at bit centre, 2.5 Gb/s PRBS7 (stretch)
      - >= 18 dB
-     - 23.3
-     - 22.0
-     - 21.1
-     - 23.7
+     - 23.1
+     - 21.9
+     - 21.0
+     - 23.4
      - model, model bench
    * - Sequencer bench failures, reset unknowns
      - 0, 0
@@ -323,13 +333,17 @@ off-state S21 from 1 to 110 GHz over the four package inductances (sp bench, CI 
      - Off-state peak
      - At
    * - typical
-     - OFFPEAK_typical
+     - 22.4 dB
+     - 21.0 GHz
    * - slow
-     - OFFPEAK_slow
+     - 21.8 dB
+     - 20.5 GHz
    * - slow_hot
-     - OFFPEAK_slow_hot
+     - 20.4 dB
+     - 20.5 GHz
    * - fast
-     - OFFPEAK_fast
+     - 22.9 dB
+     - 21.5 GHz
 
 The stage stays unconditionally stable (K > 1 and B1 > 0 from 1 to 110 GHz in both states)
 with vdd and vddl each fed through any of 0, 0.1, 0.3 and 1 nH in series with 0.2 ohm, and a
@@ -360,7 +374,7 @@ about 0.9 uA (scratch run of the driver alone).
 
 When pd falls the start-up branch kicks the reference. Q1's current reaches half its final
 value after 11 to 18 ns, overshoots by 5 to 9%, and settles within 2% after 27 to 32 ns over
-the corners and 26 to 37 ns over the crossings (``make crossings`` of commit acccf5a).
+the corners and 26 to 37 ns over the crossings (``make crossings`` of commit 76cb018).
 The start-up branch re-arms if the reference collapses, and the startup bench shows the stage
 coming back after a 200 ns dip of vdd to 0.5 V at every corner.
 
@@ -424,10 +438,12 @@ The self-test screens gross faults, not the 6 dB gain limit:
 
 The trip gain is the stage gain at which the detector difference at -20 dBm equals the
 comparator's threshold. It follows from the model's detector curve and threshold at each corner
-(model bench of the CI run, whose trip figures ``make datasheet`` of commit 3196637 repeats
+(model bench of the CI run, whose trip figures ``make datasheet`` of commit 975fdfd repeats
 exactly). The threshold spread under mismatch comes
 from 20 fixed-seed samples of the model bench's comparator run at each corner (scratch run of
-commit 3196637; one slow sample did not converge and is left out).
+commit 3196637; one slow sample did not converge and is left out). The last two columns are
+that revision's and were not run again. The comparator has not changed since, and the trip
+under nominal at the nominal threshold moved by 0.2 dB at most (7.9, 8.6, 4.7 and 9.2 dB then).
 
 .. list-table::
    :header-rows: 1
@@ -440,31 +456,31 @@ commit 3196637; one slow sample did not converge and is left out).
      - Threshold, mean +- 3 sigma
      - Trip under nominal over it
    * - typical
-     - 10.96 dB
+     - 10.70 dB
      - 27.0 mV
-     - 3.09 dB
-     - 7.9 dB
+     - 3.03 dB
+     - 7.7 dB
      - 21.5 to 33.4 mV
      - 6.8 to 9.0 dB
    * - slow
-     - 9.77 dB
+     - 9.56 dB
      - 19.7 mV
-     - 1.18 dB
+     - 0.96 dB
      - 8.6 dB
      - 14.0 to 26.1 mV
      - 7.1 to 10.3 dB
    * - slow_hot
-     - 7.20 dB
+     - 6.99 dB
      - 17.7 mV
-     - 2.53 dB
-     - 4.7 dB
+     - 2.23 dB
+     - 4.8 dB
      - 8.6 to 29.0 mV
      - 2.2 to 8.1 dB
    * - fast
-     - 11.58 dB
+     - 11.28 dB
      - 23.5 mV
-     - 2.34 dB
-     - 9.2 dB
+     - 2.30 dB
+     - 9.0 dB
      - 10.6 to 39.3 mV
      - 6.6 to 13.0 dB
 
@@ -508,55 +524,55 @@ with the transistors' own, which the fit never used. The defaults in the .va fil
      - Slow_hot
      - Fast
    * - gain_on_db (dB)
-     - 10.956
-     - 9.771
-     - 7.198
-     - 11.580
+     - 10.698
+     - 9.565
+     - 6.996
+     - 11.279
    * - gain_off_db (dB)
-     - -12.323
-     - -12.243
-     - -13.924
-     - -12.084
+     - -12.397
+     - -12.318
+     - -14.018
+     - -12.156
    * - tau_rise (ps)
-     - 14.83
-     - 17.93
-     - 18.62
-     - 13.04
+     - 14.72
+     - 17.87
+     - 18.61
+     - 12.72
    * - tau_fall (ps)
-     - 13.59
+     - 13.72
      - 14.86
-     - 16.57
-     - 13.43
+     - 16.53
+     - 13.61
    * - tau_wake (ns)
-     - 7.093
-     - 8.119
-     - 7.626
-     - 6.829
+     - 7.106
+     - 8.125
+     - 7.642
+     - 6.832
    * - det_scale
-     - 1.170
-     - 1.120
-     - 1.178
-     - 1.232
+     - 1.215
+     - 1.122
+     - 0.979
+     - 1.271
    * - det_coupling
-     - 0.5838
-     - 0.5980
-     - 0.5602
-     - 0.5667
+     - 0.5717
+     - 0.6098
+     - 0.6410
+     - 0.5561
    * - coll_per_out
-     - 2.061
-     - 1.928
-     - 1.928
-     - 2.227
+     - 2.072
+     - 1.936
+     - 1.935
+     - 2.241
    * - det_quiescent, rep_quiescent (V)
      - 0.2279
      - 0.2173
      - 0.2200
      - 0.2313
    * - tau_det (ns)
-     - 0.305
-     - 0.313
-     - 0.470
+     - 0.316
      - 0.302
+     - 0.471
+     - 0.318
    * - cmp_offset (mV)
      - 27.04
      - 19.75
@@ -567,14 +583,14 @@ with the transistors' own, which the fit never used. The defaults in the .va fil
      - 2.976
      - 3.855
      - 2.641
-   * - Model against transistors, least on-bit gain (dB)
-     - 10.96 / 10.73
-     - 9.77 / 9.51
-     - 7.20 / 6.97
-     - 11.58 / 11.46
+   * - Model against transistors, gain at a pulse's centre (dB)
+     - 10.70 / 10.64
+     - 9.56 / 9.47
+     - 7.00 / 6.92
+     - 11.28 / 11.26
 
 All from the model bench of the CI run, and the same to every printed digit in ``make
-datasheet`` of commit 3196637. Set vlogic to the vddl of the
+datasheet`` of commit 975fdfd. Set vlogic to the vddl of the
 corner. tau_sleep (1 ns) and cmp_width (2 mV) are not fitted.
 
 .. image:: lp60_detector.png

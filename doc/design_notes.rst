@@ -6,8 +6,7 @@ met on the way with its symptom, cause and fix. Figures name the run that made t
 called ``sim BENCH CORNER`` is ``signoff sim signoff/labpulse60.toml BENCH --corner CORNER`` of
 this revision, which simulates the extracted core, and ``sim --schematic`` the same bench on
 the core's schematic, which carries no wiring since the core was drawn. The CI run is the ``bash
-.ci/run`` of commit 1524c1f in a clean clone with an empty HOME. Every row that the earlier CI
-run of commit acccf5a also judged gave the same figure in both. A run called scratch was made
+.ci/run`` of commit 177d113 in a clean clone with an empty HOME. A run called scratch was made
 by hand outside the benches and is not repeated in CI.
 
 Schematics
@@ -252,7 +251,8 @@ trapezoidal steps 1.4848 in 40 s (scratch runs at typical).
 
 The planted fault base2_decap_on_vdd netlists Q2's base wire to vdd, the first design's
 arrangement, at the level above the core. It gives K = 0.69 at typical and 0.75 at fast with
-1 nH (scratch ``sim sp`` of the patched tree), so stability_k fails.
+1 nH (scratch ``sim sp`` of the patched tree), and 0.60 to 0.84 over the four corners in the CI
+run, so stability_k fails.
 
 Driver
 ------
@@ -320,7 +320,7 @@ drop the same voltage. QD's 1 mA comes from a temperature-flat current:
 
 All these currents are VT/R or VBE/R of one resistor type, so Q1's current follows rppd's
 corner spread of about 10%. Q1's current from the startup bench (CI run, and ``make
-crossings`` of commit acccf5a):
+crossings`` of commit 76cb018):
 
 .. list-table::
    :header-rows: 1
@@ -328,13 +328,13 @@ crossings`` of commit acccf5a):
    * - Corner or crossing
      - Q1 current
    * - typical (CI run)
-     - 6.14 mA
+     - 6.13 mA
    * - slow (CI run)
-     - 5.25 mA
+     - 5.24 mA
    * - slow_hot (CI run)
-     - 5.37 mA
+     - 5.36 mA
    * - fast (CI run)
-     - 7.09 mA
+     - 7.08 mA
    * - slow and cold, 1.89 V
      - 5.48 mA
    * - fast and hot, 1.71 V
@@ -345,7 +345,7 @@ crossings`` of commit acccf5a):
      - 5.66 mA
 
 Every figure is within 20% of 6 mA (4.8 to 7.2 mA). The bias and detectors draw about 1.3 mA
-from vdd at typical, most of it QD's 1 mA, and the macro draws 16.3 mW in the on state (CI
+from vdd at typical, most of it QD's 1 mA, and the macro draws 16.2 mW in the on state (CI
 run, power bench).
 
 Q2's base is fed from vdd through Rfeed, which carries only Q2's base current (about 10 uA, so
@@ -359,7 +359,7 @@ same current, so the detector quiescent level no longer moves with temperature.
 
 The wake bench releases the macro's pd pin through a kit buffer and the driver, with the stage,
 detectors and comparator loaded as in the macro, and times Q1's current to 2%. It takes
-26.7 to 31.7 ns in the CI run and 26 to 37 ns at the crossings. In power-down vb1, det_base,
+26.7 to 31.8 ns in the CI run and 26 to 37 ns at the crossings. In power-down vb1, det_base,
 n3 and ctat sit at 0 V, pg and pq at vdd, det_sink and icmp at vddl, and the comparator output is low.
 
 Detector and comparator
@@ -367,7 +367,7 @@ Detector and comparator
 
 Each detector couples the collector through Cc, a 20 fF cap_cmim (3.6 um square). The follower
 collectors sit on vdet, 0.2 V under vdd through 13 kohm, so each collector stays at least
-0.41 V above its base at DC (vcb_min_v of the det bench in the CI run) and the followers' VCE
+0.41 V above its base at DC (vcb_min_v of the det bench in the CI run, 0.415 V at slow) and the followers' VCE
 stays at or under 1.49 V with RF.
 
 The comparator is open-loop (two stages, PMOS input pair in weak inversion with a built-in
@@ -391,32 +391,35 @@ replica quiescent levels over the 20 samples of each corner (CI run):
      - Mean less 3 sigma
      - Mean plus 3 sigma
    * - typical
-     - 229.5 mV
-     - 13.4 mV
-     - 189.3 mV
-     - 269.8 mV
+     - 229.8 mV
+     - 14.2 mV
+     - 187.1 mV
+     - 272.4 mV
    * - slow
-     - 215.6 mV
-     - 12.2 mV
-     - 179.0 mV
-     - 252.1 mV
+     - 215.7 mV
+     - 11.8 mV
+     - 180.2 mV
+     - 251.2 mV
    * - slow_hot
-     - 224.4 mV
-     - 17.2 mV
-     - 172.9 mV
-     - 275.9 mV
+     - 224.6 mV
+     - 18.8 mV
+     - 168.2 mV
+     - 281.0 mV
    * - fast
-     - 236.3 mV
-     - 18.4 mV
-     - 181.1 mV
-     - 291.4 mV
+     - 236.5 mV
+     - 20.1 mV
+     - 176.3 mV
+     - 296.7 mV
 
-The mean and sigma are taken over the 40 levels of each corner (detector and replica of 20
-samples). Both outputs share det_base, so most of the spread is common to the pair and comes
+The mean and sample sigma are taken over the 40 levels of each corner (detector and replica
+of 20 samples, read from each run's det_q and rep_q). Both outputs share det_base, so most of the spread is common to the pair and comes
 from the small copies MP3 and MP4 of the pq line. The sigma is larger than the first cut's
-8.5 mV, and fast sits 9 mV inside 0.30 V. Longer copies would be the lever.
+8.5 mV, and at fast the mean plus 3 sigma sits only 3 mV inside 0.30 V (the highest of the 40
+levels is 0.272 V). Longer copies would be the lever.
 
-The detector difference at -15 dBm, mean less 3 sigma of the 20 samples, is 78.6 mV at slow_hot, 142 mV at slow, 177 mV at typical and 206 mV at fast (CI run).
+The detector difference at -15 dBm, mean less 3 sigma of the 20 samples, is 77.3 mV at
+slow_hot, 139 mV at slow, 174 mV at typical and 205 mV at fast (CI run, det deck of 5.3 ns with
+steps of 12 a period).
 
 Trip gain
 ~~~~~~~~~
@@ -723,7 +726,7 @@ edge to the vdd line. Rdamp reaches Cdamp's plate through eight via stacks, so t
 little to its 10 ohm. The runs that the wire estimates stand for are drawn
 shorter than the estimates: base2 to vb2 (Q2's base to its decap) 2.1 um (estimate 10 um), coll to cell 3.7 um (20 um)
 and emit to gnd 1.2 um (20 um), centre to centre, so the estimates stay as upper bounds. The
-extracted core holds 177 fF of wiring capacitance (pex of the CI run). mid, det_vdet and
+extracted core holds 235 fF of wiring capacitance (pex of the CI run). mid, det_vdet and
 rep_vdet are probe pins for the benches only.
 
 The core's own configuration, signoff/lp60_core.toml, runs DRC and LVS and one row, core_gain,
@@ -748,10 +751,13 @@ Planted faults
      - Row isolation at every corner (about -0.5 dB, scratch).
    * - emitter_inductor_unit
      - Le netlisted as 8 nH in place of 8 pH. It moves the model's gain_on_db by about 19 dB.
-     - Row gain at every corner (-9.6 to -8.0 dB, CI run).
+     - Row gain at every corner (-9.7 to -8.0 dB, CI run).
    * - selftest_wake_sample_dropped
      - The result latched in WAKE leaves out the WAKE sample.
      - Row logic_bench (the no_restart case passes).
+   * - base2_decap_on_vdd
+     - Q2's base wire netlisted to vdd in place of vb2, the first design's arrangement.
+     - Row stability_k at every corner (K 0.60 to 0.84 with the package, CI run).
 
 A switch drawn at l = 1 um, and C4 or C5 left out, were tried first as circuit faults and none
 of them missed a row at every corner (scratch), so they were not kept. Le typed as 80 pH was
@@ -932,70 +938,78 @@ Design failures
 Run times
 ---------
 
-Wall time of one run in the CI run on 8 cores, with up to eight runs side by side:
+A run's CPU time is taken from its run folder, from its command file to the last write of its
+log, and every run is one thread. The CI run of commit 177d113 took 24.5 minutes (1,467 s) on
+8 cores, with up to eight runs side by side and three ngspice runs of other work sharing the
+machine for most of it. Its runs add up to 166.5 CPU-minutes:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Typical
-     - Slow
-     - Slow_hot
-     - Fast
-   * - sp
-     - 1 s
-     - 2 s
-     - 2 s
-     - 2 s
-   * - edge, wake, startup (each)
-     - 6 to 9 s
-     - 6 to 9 s
-     - 6 to 9 s
-     - 6 to 9 s
-   * - det, one mismatch sample (20 a corner)
-     - 56 s
-     - 67 s
-     - 59 s
-     - 65 s
-   * - power
-     - 163 s
-     -
-     -
-     -
-   * - pd
-     -
-     -
-     -
-     - 14 s
-   * - burst
-     - 113 s
-     - 114 s
-     - 109 s
-     - 113 s
-   * - model
-     - 187 s
-     - 196 s
-     - 185 s
-     - 206 s
+     - Runs
+     - CPU minutes
+     - Share
+   * - det (20 samples at four corners)
+     - 80
+     - 60.5
+     - 36%
    * - selftest
-     - 15.0 min
-     - 15.9 min
-     - 15.0 min
-     - 15.8 min
-   * - logic (no corner)
-     - 41 s
-     -
-     -
-     -
-   * - flow (no corner)
-     - 84 s
-     -
-     -
-     -
+     - 4
+     - 47.3
+     - 28%
+   * - burst (with its post script)
+     - 4
+     - 18.7
+     - 11%
+   * - model
+     - 4
+     - 10.9
+     - 7%
+   * - power
+     - 1
+     - 4.1
+     - 2%
+   * - flow
+     - 1
+     - 3.3
+     - 2%
+   * - wake, startup, edge, sp, kick, pd, logic
+     - 25
+     - 13.6
+     - 8%
+   * - four planted faults of labpulse60
+     - 4 configurations
+     - 6.3
+     - 4%
+   * - lp60_core (DRC, LVS, extraction, core_gain, its fault)
+     - 1 configuration
+     - 1.7
+     - 1%
 
-The sp, edge, wake, startup, det and pd figures are those of the CI run of acccf5a; the others
-are this CI run's. The whole ``.ci/run`` took 29.5 minutes (1,767 s), of which the spec check
-of labpulse60 took 1,693 s and its three faults 44 s. The self-test runs start once the other
-benches have been queued, so they set the length of the run. The vce bench is not in CI (see
-above) and takes about 50 s a corner. lp60_core's own configuration (DRC, LVS, extraction,
-core_gain and its fault) took under a minute. ``make datasheet`` takes about 6 minutes.
+The same benches took 11.8 minutes a self-test run, 45 s a det sample, 4.7 minutes a burst
+and 2.7 minutes a model run, against about 23 s for one det sample and 2 minutes for one model
+run with the machine nearly idle (scratch ``sim det typical`` and ``sim model typical``), so
+the load of eight runs side by side roughly doubles the CPU time of a run. The whole signoff
+run is therefore still over the budget of 120 CPU-minutes on a loaded 8-core machine. The
+revision before summed to about 420 CPU-minutes on a shared machine and about 180 on a quiet
+one.
+
+The cuts, each measured before it was kept:
+
+* det: 5.3 ns in place of 9.5 ns (0.3 ns quiescent, 1.5 ns off, 3.5 ns on), and fixed
+  trapezoidal steps of 12 a carrier period in place of gear under the truncation-error
+  control. The on state keeps 3.5 ns because the comparator of the weakest slow_hot sample
+  switches 2.3 ns after the data edge.
+* selftest: ngspice's default trapezoidal step control in place of gear under xtrtol = 10 with
+  reltol = 2e-4, and the tone from 45 ns (see Self-test run time).
+* model: the second transistor burst, about 110 s a corner, is replaced by the stage_edge
+  pulse that the edge fit already runs, and the detector sweep takes the fixed trapezoidal
+  steps.
+* burst: the tone starts at 55 ns, a nanosecond ahead of the first bit, in place of 52 ns.
+
+``signoff run -j 2 signoff/labpulse60.toml`` of the same commit, in the CI run's clone with no
+other work on the machine, is recorded below.
+
+The vce bench is not in CI (no row uses it) and takes about 50 s a corner. ``make crossings``
+took about 10 minutes and ``make datasheet`` about 12 minutes on 8 cores.

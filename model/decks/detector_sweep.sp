@@ -27,7 +27,7 @@ xanalog rf_in rf_out data pd 0 0 0 decision vdd vddl 0 lp60_analog
 xload decision_buffered decision vddl 0 sg13g2_buf_1
 rload rf_out 0 50
 
-* The det bench's step control: trapezoidal steps fixed at 16 a carrier period.
+* Trapezoidal steps fixed at 16 a carrier period, because the points set the detector curve.
 .option method=trap trtol=50 reltol=1e-3 vntol=1e-5 abstol=1e-10
 
 .control

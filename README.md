@@ -28,38 +28,52 @@ give a production self-test on one CW tone.
 
 ## Results
 
-The RF core (cascode, switch cell, Cout and the detector pair) is drawn, and every bench in
-`signoff/labpulse60.toml` simulates its extracted layout, with the bias, driver and comparator
-as schematics and the inductors and wire-inductance estimates as lumped models outside the
-core. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row of the
-specification at the four corners with the run that made it, the self-test's trip gain at each
-corner, and the envelope model's parameters.
+The RF core (cascode, switch cell, Cout, the detector pair, Q2's base feed and decap and the
+bypass at the top of Lc) is drawn, and every bench in `signoff/labpulse60.toml` simulates its
+extracted layout, with the bias, driver and comparator as schematics and the inductors and
+wire-inductance estimates as lumped models outside the core. The sp bench feeds vdd and vddl
+each through 0, 0.1, 0.3 and 1 nH in series with 0.2 ohm, and its rows are the least (S11 the
+worst) over those cases and both data states. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives every row at the four corners with the run that
+made it, the off-state peak, the self-test's trip gain at each corner, and the envelope model's
+parameters.
 
 | Row | Limit | Typical | Slow | Slow_hot | Fast | From |
 |---|---|---|---|---|---|---|
-| gain, on-state S21 at 60 GHz | >= 6 dB | 10.96 | 9.77 | 7.20 | 11.58 | extracted core |
-| isolation at 60 GHz | >= 20 dB | 23.28 | 22.01 | 21.12 | 23.66 | extracted core |
-| envelope rise / fall, 10 to 90% | <= 120 ps | 34.1 / 27.4 | 40.8 / 32.0 | 42.7 / 35.7 | 30.2 / 26.9 | extracted core |
-| wake, Ic within 2% after the pd pin falls | <= 50 ns | 27.7 | 31.7 | 29.8 | 26.7 | transistors |
-| detector_difference, mean - 3 sigma of 20 samples | >= 50 mV | 177 | 142 | 78.6 | 206 | transistors, real stage |
-| main, least on-bit gain of a 2.5 Gb/s burst | >= 6 dB | 10.73 | 9.51 | 6.96 | 11.46 | whole circuit |
+| gain, on-state S21 at 60 GHz | >= 6 dB | 10.70 | 9.56 | 6.99 | 11.29 | extracted core |
+| isolation at 60 GHz | >= 20 dB | 23.02 | 21.81 | 20.95 | 23.37 | extracted core |
+| stability_k, least K with 0 to 1 nH on the supplies | > 1 | 1.78 | 1.94 | 2.95 | 1.45 | extracted core |
+| kick_ring (the project's own), off state after a kick | <= 0.01 | 4.1e-8 | 7.7e-8 | 8.7e-8 | 2.7e-8 | extracted core |
+| envelope rise / fall, 10 to 90% | <= 120 ps | 33.9 / 27.3 | 40.7 / 31.9 | 42.6 / 35.5 | 29.6 / 26.8 | extracted core |
+| wake, Ic within 2% after the pd pin falls | <= 50 ns | 27.8 | 31.8 | 29.9 | 26.7 | transistors |
+| detector_difference, mean - 3 sigma of 20 samples | >= 50 mV | 174 | 139 | 77.3 | 205 | transistors, real stage |
+| main, least on-bit gain of a 2.5 Gb/s burst | >= 6 dB | 10.49 | 9.32 | 6.78 | 11.18 | whole circuit |
 | selftest, pass on one -20 dBm CW tone from power-down | 1 | 1 | 1 | 1 | 1 | whole circuit |
-| model_agreement, model against transistors | <= 1 dB | 0.23 | 0.25 | 0.23 | 0.12 | model |
-| model_bit_ratio, 2.5 Gb/s PRBS7 (stretch) | >= 18 dB | 23.3 | 22.0 | 21.1 | 23.7 | model |
+| model_agreement, model against transistors | <= 1 dB | 0.06 | 0.09 | 0.08 | 0.02 | model |
+| model_bit_ratio, 2.5 Gb/s PRBS7 (stretch) | >= 18 dB | 23.1 | 21.9 | 21.0 | 23.4 | model |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | model and RTL |
 | flow violations, setup and hold slack | 0, >= 0 ns | 0, 0.88, 0.11 | | | | OpenROAD flow |
 
-Every figure in the table comes from the CI run of commit 1524c1f (`bash .ci/run` in a clean
-clone with an empty HOME, 29.5 minutes on 8 cores). It ended `SIGNOFF PASS` for labpulse60 (23
-of 23 rows) and for lp60_core, with the four planted faults caught (a Q1 emitter strap drawn
+Every figure in the table comes from the CI run of commit 177d113 (`bash .ci/run` in a clean
+clone with an empty HOME, 24.5 minutes on 8 cores). It ended `SIGNOFF PASS` for labpulse60 (24
+of 24 rows) and for lp60_core, with the five planted faults caught (a Q1 emitter strap drawn
 short, the switch cell's DC block drawn with a tenth of its side, Q1's emitter inductor
-netlisted in nH, and the self-test's WAKE sample dropped). The datasheet has the other rows (stability, input
-match, start-up, power, power-down current, detector quiescent levels, comparator decisions).
+netlisted in nH, Q2's base wire netlisted to vdd as in the first design, and the self-test's
+WAKE sample dropped). The datasheet has the other rows (B1, input match, start-up, power,
+power-down current, detector quiescent levels, comparator decisions).
 
-Nothing stands in `signoff/pending`: every row of the specification is built and met, the two
-stretch rows included. The self-test tone is -20 dBm. At -15 dBm the detector works on the straight part of its curve,
-and a stage 12 dB under nominal still passed. The crossings of the specification's ranges are
-run once by `make crossings`, outside CI, and every row held there.
+The first signed-off design was stable only with an ideal supply: with 0.1 nH on vdd its off
+state fell to K = -0.28 and it oscillated near 22 GHz behind a reactive source. Q2's base now
+has its own decap to gnd with a 1 kohm feed from vdd, and the top of Lc a damped bypass in the
+core. The default mode keeps its off-state gain of 20 to 23 dB near 21 GHz, which the sp bench
+prints and the datasheet states.
+
+Every row of the specification is built and met. `signoff/pending` lists the high-isolation
+mode (pin iso, the dump device Q3 and the steer driver lp60_steer, with its rows, its layout
+and its model pin), which goes beyond the specification and is not built yet. The whole signoff
+run sums to 166.5 CPU-minutes in the CI run above, over the budget of 120 (see the design
+notes, Run times). The crossings of the specification's ranges are run once by `make
+crossings`, outside CI, and every row held there.
 
 ## Set-up and use
 
