@@ -8,7 +8,7 @@ labpulse60 RF stage S-parameters, both data states, supplies through a package i
 .param state=1 package=0
 
 * SUPPLIES THROUGH THE PACKAGE
-* Both rails see the same bond and pin, 0.2 ohm in series with the swept inductance.
+* Each rail has a bond of its own, 0.2 ohm in series with the swept inductance.
 vdd vdd_pin 0 {vdd}
 rvdd_bond vdd_pin vdd_bond 0.2
 lvdd_bond vdd_bond vdd {package}

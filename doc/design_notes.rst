@@ -934,6 +934,11 @@ Design failures
    * - The planted fault emitter_inductor_unit no longer applied to the stage's netlist.
      - Its context line held Lc's old connection to vdd.
      - The patch was written again against the new netlist.
+   * - The model bench failed at slow and slow_hot once it compared the model on the edge
+       pulse: "the run ends before the last bit's centre" (``make datasheet``).
+     - The driver's 500 ps delay at slow put the centre of the zero after the pulse past the
+       end of the 1.3 ns run.
+     - stage_edge and model_edge run to 1.6 ns.
 
 Run times
 ---------
@@ -1009,7 +1014,44 @@ The cuts, each measured before it was kept:
 * burst: the tone starts at 55 ns, a nanosecond ahead of the first bit, in place of 52 ns.
 
 ``signoff run -j 2 signoff/labpulse60.toml`` of the same commit, in the CI run's clone with no
-other work on the machine, is recorded below.
+other work on the machine, ended ``SIGNOFF PASS`` after 3,568 s (59.5 minutes) and summed to
+122.1 CPU-minutes, and with lp60_core's 1.7 from the CI run (not run again on two cores) to
+123.8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - selftest
+     - 4
+     - 42.5
+   * - det
+     - 80
+     - 36.6
+   * - burst (with its post script)
+     - 4
+     - 13.9
+   * - model
+     - 4
+     - 8.5
+   * - flow
+     - 1
+     - 2.8
+   * - four planted faults
+     - 4 configurations
+     - 9.0
+   * - power, edge, wake, logic, kick, startup, sp, pd
+     - 23
+     - 8.9
+
+On two cores a det sample takes 27 s and a self-test run 10.6 minutes. The whole run therefore
+fits a two-core machine's 120 minutes with room for the build and the core's configuration, but
+its CPU sum is still 3.8 minutes over the budget of 120, and it stands in signoff/pending.
+The self-test is now the largest share. Its sequence cannot shorten without cutting the 50 ns
+that SETTLE and WAKE allow the stage to wake, so the next lever is its step control
+(trtol = 15 took 10% less at typical and passed, scratch) once it is shown at every corner.
 
 The vce bench is not in CI (no row uses it) and takes about 50 s a corner. ``make crossings``
 took about 10 minutes and ``make datasheet`` about 12 minutes on 8 cores.

@@ -71,8 +71,9 @@ prints and the datasheet states.
 Every row of the specification is built and met. `signoff/pending` lists the high-isolation
 mode (pin iso, the dump device Q3 and the steer driver lp60_steer, with its rows, its layout
 and its model pin), which goes beyond the specification and is not built yet. The whole signoff
-run sums to 166.5 CPU-minutes in the CI run above, over the budget of 120 (see the design
-notes, Run times). The crossings of the specification's ranges are run once by `make
+run sums to 123.8 CPU-minutes on two cores (`signoff run -j 2`, 59.5 minutes) and 166.5 in the
+CI run above with eight runs side by side, over the budget of 120, so that item stands in the
+pending list too (see the design notes, Run times). The crossings of the specification's ranges are run once by `make
 crossings`, outside CI, and every row held there.
 
 ## Set-up and use
