@@ -9,6 +9,7 @@ C {iopin.sym} 7420 250 0 0 {name=p2 lab=vb1}
 C {iopin.sym} 6480 140 0 0 {name=p4 lab=det_base}
 C {iopin.sym} 6000 400 0 0 {name=p5 lab=det_sink}
 C {iopin.sym} 4280 620 0 0 {name=p6 lab=icmp}
+C {iopin.sym} 6860 200 0 0 {name=p10 lab=ibias}
 C {iopin.sym} 0 0 0 1 {name=p7 lab=vdd}
 C {iopin.sym} 0 100 0 1 {name=p8 lab=vddl}
 C {iopin.sym} 0 820 0 1 {name=p9 lab=gnd}
@@ -27,7 +28,8 @@ N 5260 0 5460 0 {}
 N 5460 0 5660 0 {}
 N 5660 0 5880 0 {}
 N 5880 0 6400 0 {}
-N 6400 0 7180 0 {}
+N 6400 0 6780 0 {}
+N 6780 0 7180 0 {}
 
 N 0 820 160 820 {}
 N 160 820 320 820 {}
@@ -670,6 +672,17 @@ T {power-down
 clamp} 6200 330 0 0 0.2 0.2 {}
 T {0.25 V at 11 uA} 6530 200 0 0 0.2 0.2 {}
 T {matches detector follower} 6460 440 0 0 0.2 0.2 {}
+
+T {STEER TAIL} 6700 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6760 60 0 0 {name=MP8 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6740 60 0 0 {name=l78 lab=pq}
+N 6780 0 6780 30 {}
+N 6780 30 6780 60 {}
+N 6780 90 6780 200 {}
+N 6780 200 6860 200 {}
+T {20u, half of MPQ,
+about 52 uA flat for
+lp60_steer's tails} 6790 100 0 0 0.2 0.2 {}
 
 T {VB1} 7080 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7160 60 0 0 {name=MP1 l=0.5u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}

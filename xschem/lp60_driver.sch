@@ -25,6 +25,12 @@ and pd chain} 1080 660 0 0 0.2 0.2 {}
 T {pd chain, taper 3} 1360 660 0 0 0.2 0.2 {}
 T {level shifter and
 comparator load} 1640 660 0 0 0.2 0.2 {}
+T {iso inverter,
+small load} 230 1310 0 0 0.2 0.2 {}
+T {NOR2 holds iso_l low
+in self-test, two in series} 880 1260 0 0 0.2 0.2 {}
+T {static mode line,
+no buffer} 1080 1390 0 0 0.2 0.2 {}
 N 60 -80 220 -80 {}
 N 220 -80 500 -80 {}
 N 500 -80 780 -80 {}
@@ -128,6 +134,9 @@ N 2460 240 2460 270 {}
 N 2460 270 2460 440 {}
 N 2460 180 2580 180 {}
 N 2580 180 2700 180 {}
+N 2580 180 2580 340 {}
+T {last stage's input,
+taps the steer driver} 2590 260 0 0 0.2 0.2 {}
 N 2700 120 2700 180 {}
 N 2700 180 2700 240 {}
 N 2740 150 2740 180 {}
@@ -205,13 +214,48 @@ N 1620 730 1620 560 {}
 N 1620 880 1620 910 {}
 N 1620 910 1620 1080 {}
 N 1620 820 1760 820 {}
+N 140 1200 220 1200 {}
+N 220 1200 780 1200 {}
+N 140 1640 220 1640 {}
+N 220 1640 780 1640 {}
+N 780 1640 1060 1640 {}
+N 60 1460 180 1460 {}
+N 180 1400 180 1460 {}
+N 180 1460 180 1520 {}
+N 220 1400 220 1370 {}
+N 220 1370 220 1200 {}
+N 220 1430 220 1460 {}
+N 220 1460 220 1490 {}
+N 220 1520 220 1550 {}
+N 220 1550 220 1640 {}
+N 220 1460 480 1460 {}
+N 480 1460 740 1460 {}
+N 780 1280 780 1250 {}
+N 780 1250 780 1200 {}
+N 780 1310 780 1340 {}
+N 780 1340 780 1370 {}
+N 780 1400 860 1400 {}
+N 780 1430 780 1460 {}
+N 780 1460 780 1490 {}
+N 740 1400 740 1460 {}
+N 740 1460 740 1520 {}
+N 780 1520 780 1550 {}
+N 780 1550 780 1640 {}
+N 780 1460 1060 1460 {}
+N 1060 1460 1060 1490 {}
+N 1060 1520 1060 1550 {}
+N 1060 1550 1060 1640 {}
+N 1060 1460 1200 1460 {}
 C {iopin.sym} 60 20 0 1 {name=p1 lab=data}
 C {iopin.sym} 60 700 0 1 {name=p2 lab=pd}
+C {iopin.sym} 60 1460 0 1 {name=p10 lab=iso}
 C {iopin.sym} 60 80 0 1 {name=p3 lab=data_test}
 C {iopin.sym} 60 760 0 1 {name=p4 lab=pd_test}
 C {iopin.sym} 60 180 0 1 {name=p5 lab=test_en}
 C {iopin.sym} 2880 180 0 0 {name=p6 lab=gate}
+C {iopin.sym} 2580 340 0 0 {name=p12 lab=gate_b}
 C {iopin.sym} 1760 820 0 0 {name=p7 lab=pd_l}
+C {iopin.sym} 1200 1460 0 0 {name=p11 lab=iso_l}
 C {iopin.sym} 60 -80 0 1 {name=p8 lab=vddl}
 C {iopin.sym} 60 440 0 1 {name=p9 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 240 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -250,6 +294,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2440 240 0 0 {name=MN17 l=0.13u w=24u ng=8 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 120 0 0 {name=MP17 l=0.13u w=64u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 240 0 0 {name=MN18 l=0.13u w=70u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 120 0 0 {name=MP18 l=0.13u w=190u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MP19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1520 0 0 {name=MN19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 1280 0 0 {name=MP20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 1400 0 0 {name=MP21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1520 0 0 {name=MN20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1520 0 0 {name=MN21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 180 2 0 {name=l1 lab=en_b}
 C {lab_pin.sym} 460 0 0 0 {name=l2 lab=data}
 C {lab_pin.sym} 740 0 0 0 {name=l3 lab=en_b}
@@ -274,7 +324,6 @@ C {lab_wire.sym} 1340 60 0 0 {name=l21 lab=pg1}
 C {lab_wire.sym} 1740 180 0 0 {name=l22 lab=gated}
 C {lab_wire.sym} 2020 180 0 0 {name=l23 lab=s1}
 C {lab_wire.sym} 2300 180 0 0 {name=l24 lab=s2}
-C {lab_wire.sym} 2580 180 0 0 {name=l25 lab=s3}
 C {lab_pin.sym} 420 560 0 0 {name=l26 lab=vddl}
 C {lab_pin.sym} 420 1080 0 0 {name=l27 lab=gnd}
 C {lab_pin.sym} 460 640 0 0 {name=l28 lab=pd}
@@ -295,3 +344,10 @@ C {lab_wire.sym} 500 940 0 0 {name=l42 lab=np1}
 C {lab_wire.sym} 780 940 0 0 {name=l43 lab=np2}
 C {lab_wire.sym} 1180 820 0 0 {name=l44 lab=psel}
 C {lab_wire.sym} 1460 820 0 0 {name=l45 lab=pd_l_b}
+C {lab_pin.sym} 140 1200 0 0 {name=l46 lab=vddl}
+C {lab_pin.sym} 140 1640 0 0 {name=l47 lab=gnd}
+C {lab_wire.sym} 480 1460 0 0 {name=l48 lab=iso_b}
+C {lab_pin.sym} 740 1280 0 0 {name=l49 lab=test_en}
+C {lab_wire.sym} 780 1340 0 0 {name=l50 lab=pi1}
+C {lab_pin.sym} 860 1400 2 0 {name=l51 lab=vddl}
+C {lab_pin.sym} 1020 1520 0 0 {name=l52 lab=test_en}
