@@ -1,6 +1,7 @@
 # DEVICE SIZES (um)
 set q1_nx 6                  ;# npn13G2, common emitter
 set q2_nx 6                  ;# npn13G2, common base
+set q3_nx 6                  ;# npn13G2, dump at node mid
 set qf_nx 1                  ;# detector follower
 set cin_size 16.3            ;# square cap_cmim sides
 set cdec_size 31.6
@@ -15,6 +16,8 @@ set r1_w 1.0                 ;# cascode base feed, rppd
 set r1_l 7.6
 set rfeed_w 1.0              ;# Q2 base feed from vdd, rppd
 set rfeed_l 3.6
+set cdump_size 25.8          ;# Q3 collector supply bypass
+set cdump_pitch 3.0          ;# its plate up to the gnd line
 set cbypass_size 25.8        ;# Lc top bypass, direct
 set cdamp_size 51.6          ;# Lc top bypass, damped
 set rdamp_w 20.0             ;# its damping resistor, rppd
@@ -93,7 +96,7 @@ proc place {cell x y} {
 file mkdir $out_dir
 set env(KLAYOUT_PATH) $pdk/libs.tech/klayout
 gds readonly true
-foreach nx [lsort -unique [list $q1_nx $q2_nx $qf_nx]] {
+foreach nx [lsort -unique [list $q1_nx $q2_nx $q3_nx $qf_nx]] {
     set npn_gds $out_dir/npn13G2_nx$nx.gds
     exec klayout -zz -rd nx=$nx -rd out=$npn_gds -r layout/npn13g2.py >@ stdout 2>@ stderr
     gds read $npn_gds
@@ -134,6 +137,7 @@ set cd_cell [cap $cd_size]
 set ch_cell [cap $ch_size]
 set r1_cell [rppd $r1_w $r1_l 1]
 set rfeed_cell [rppd $rfeed_w $rfeed_l 1]
+set cdump_cell [cap $cdump_size]
 set cbypass_cell [cap $cbypass_size]
 set cdamp_cell [cap $cdamp_size]
 set rdamp_cell [rppd $rdamp_w $rdamp_l 1]
@@ -302,6 +306,35 @@ foreach x [list [expr {$cdec_left + 2.0}] [expr {$q2_right - 2.0}]] {
     stack $x 0.3 1 5
     rect m1 [expr {$x - 0.3}] -1.0 [expr {$x + 0.3}] 0.3
 }
+
+# DUMP DEVICE
+# Q3 sits above the gap between Q1 and Q2, its last emitter over the mid strap, and faces
+# its collector away from coll. Cdump lies on top of it. The space above the input cap, left of
+# Cdump, stays free for the steer driver.
+set span3 [npn_span $q3_nx]
+set q3x [expr {$xm - $span3}]
+set q3y [expr {$q1y + 3.78 + 0.6 + 3.33}]
+place npn13G2_nx$q3_nx $q3x $q3y
+
+# mid: up from the strap between Q1 and Q2 to Q3's emitter
+rect m2 [expr {$xm - 0.4}] [expr {$q1y - 0.4}] [expr {$xm + 0.4}] $q3y
+
+# base3: base bar out to the left
+rect m1 [expr {$q3x - 2.0}] [expr {$q3y - 1.29}] [expr {$q3x - 0.9}] [expr {$q3y - 0.99}]
+pin base3 m1 [expr {$q3x - 2.0}] [expr {$q3y - 1.29}] [expr {$q3x - 1.4}] [expr {$q3y - 0.99}]
+
+# coll3: collector bar up to a pin just below vdd_dump on Cdump's top plate
+set coll3_x [expr {$q3x + $span3 / 2.0}]
+rect m1 [expr {$coll3_x - 0.3}] [expr {$q3y + 1.02}] [expr {$coll3_x + 0.3}] [expr {$q3y + 3.25}]
+pin coll3 m1 [expr {$coll3_x - 0.3}] [expr {$q3y + 2.65}] [expr {$coll3_x + 0.3}] [expr {$q3y + 3.25}]
+
+set cdump_plate [cap_plate $cdump_size]
+set cdump_left [expr {max($cin_right + 1.0, $coll3_x - $cdump_plate / 2.0)}]
+set cdump_x [expr {$cdump_left + $cdump_plate / 2.0}]
+set cdump_y [expr {$q3y + 3.78 + 0.5 + $cdump_plate / 2.0}]
+place $cdump_cell $cdump_x $cdump_y
+set cdump_top_low [expr {$cdump_y - [cap_top $cdump_size] / 2.0}]
+pin vdd_dump m6 [expr {$coll3_x - 0.5}] $cdump_top_low [expr {$coll3_x + 0.5}] [expr {$cdump_top_low + 0.8}]
 
 # SWITCH CELL
 set xs0 [expr {$q2_right + 3.2}]
@@ -527,7 +560,8 @@ proc detector {x0 y0 out_name vdet_name} {
     return [list $rf_last $rf_pad $sx $sy $rc_last $rc_pad]
 }
 
-set low_top [expr {max(max($cdec_plate + 1.0 + $cin_plate, $c2_y + $c2_plate / 2.0), $cout_y + $cout_plate / 2.0)}]
+set low_top [expr {max($cdec_plate + 1.0 + $cin_plate, $c2_y + $c2_plate / 2.0, $cout_y + $cout_plate / 2.0, \
+    $cdump_y + $cdump_plate / 2.0)}]
 set line_y [list]
 for {set k 0} {$k < 4} {incr k} {
     lappend line_y [expr {$low_top + 1.0 + 1.6 * $k}]
@@ -546,6 +580,24 @@ foreach d $drops {
         rect m4 [expr {$x - 0.25}] [expr {$line + 0.1}] [expr {$x + 0.25}] $top
         via 3 $x [expr {$line + 0.4}]
     }
+}
+
+# gnd: Cdump's plate up to the gnd line on Metal4, clear of the drops
+set drop_x [list]
+foreach d $drops {
+    lassign $d base_x base_top sink_x sink_top vdd_x vdd_top
+    lappend drop_x $base_x $sink_x $vdd_x
+}
+set cdump_edge [expr {$cdump_y + $cdump_plate / 2.0 - 0.45}]
+for {set x [expr {$cdump_left + 1.0}]} {$x <= $cdump_left + $cdump_plate - 1.0} {set x [expr {$x + $cdump_pitch}]} {
+    set clear 1
+    foreach drop $drop_x {
+        if {abs($x - $drop) < 1.0} { set clear 0 }
+    }
+    if {!$clear} continue
+    stack $x $cdump_edge 4 5
+    rect m4 [expr {$x - 0.3}] $cdump_edge [expr {$x + 0.3}] [expr {$gnd_y + 0.7}]
+    via 3 $x [expr {$gnd_y + 0.4}]
 }
 
 # Main detector's coupling cap on coll, the replica's on vdd
