@@ -23,6 +23,8 @@ T {Q3 dump, Nx=6 as Q2, so the
 steering ratio holds at slow_hot} 850 -10 0 0 0.2 0.2 {}
 T {1 pF, Q3's own bypass,
 away from Lc's top} 990 -85 0 0 0.2 0.2 {}
+T {4 pF and 15 ohm damp it
+against the package, 1 nH} 1090 -85 0 0 0.2 0.2 {}
 N 160 160 270 160 {}
 N 330 160 460 160 {}
 N 460 160 580 160 {}
@@ -57,6 +59,7 @@ N 820 -40 860 -40 {}
 N 820 -70 820 -100 {}
 N 820 -100 880 -100 {}
 N 960 -100 1000 -100 {}
+N 1000 -100 1060 -100 {}
 C {iopin.sym} 160 160 0 1 {name=p1 lab=rf}
 C {iopin.sym} 840 230 0 0 {name=p2 lab=emit}
 C {iopin.sym} 840 -120 0 0 {name=p3 lab=coll}
@@ -73,6 +76,10 @@ C {iopin.sym} 1000 -100 0 0 {name=p12 lab=vdd_dump}
 C {sg13g2_pr/npn13G2.sym} 800 -40 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=6}
 C {sg13g2_pr/cap_cmim.sym} 960 -70 0 0 {name=Cdump model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 -40 0 0 {name=l8 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1060 -70 0 0 {name=Cdamp3 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1060 -10 0 0 {name=Rdamp3 w=13e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 1060 -40 0 0 {name=l10 lab=damp3}
+C {lab_pin.sym} 1060 20 0 0 {name=l11 lab=gnd}
 C {lab_pin.sym} 860 -40 2 0 {name=l9 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 300 160 3 0 {name=Cin model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 460 60 0 0 {name=R1 w=1e-6 l=7.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
