@@ -18,6 +18,11 @@ set rfeed_w 1.0              ;# Q2 base feed from vdd, rppd
 set rfeed_l 3.6
 set cdump_size 25.8          ;# Q3 collector supply bypass
 set cdump_pitch 3.0          ;# its plate up to the gnd line
+set cdamp3_size 51.6         ;# Q3 collector supply bypass, damped
+set rdamp3_w 13.0            ;# its damping resistor, rppd
+set rdamp3_l 0.5
+set rdamp3_stacks 5          ;# vias from its pad to the damping cap's plate
+set dump_run_w 10.0          ;# TopMetal1 from the damping cap to Cdump
 set cbypass_size 25.8        ;# Lc top bypass, direct
 set cdamp_size 51.6          ;# Lc top bypass, damped
 set rdamp_w 20.0             ;# its damping resistor, rppd
@@ -141,6 +146,8 @@ set cdump_cell [cap $cdump_size]
 set cbypass_cell [cap $cbypass_size]
 set cdamp_cell [cap $cdamp_size]
 set rdamp_cell [rppd $rdamp_w $rdamp_l 1]
+set cdamp3_cell [cap $cdamp3_size]
+set rdamp3_cell [rppd $rdamp3_w $rdamp3_l 1]
 set rsw_cell [rppd $rsw_w $rsw_l 1]
 set rf_seg [snap [expr {double($rf_l) / $rf_segments}]]
 set rc_seg [snap [expr {double($rc_l) / $rc_segments}]]
@@ -680,9 +687,56 @@ rect m1 [expr {$cbypass_right - 0.6}] [expr {$cbypass_y - $cbypass_plate / 2.0}]
 rect m6 [expr {$col_cx - 0.85}] [expr {$cdamp_y}] [expr {$col_cx + 0.85}] $cbypass_y
 pin lc_top m6 [expr {$col_cx - 0.85}] [expr {$cbypass_y - 0.85}] [expr {$col_cx + 0.85}] [expr {$cbypass_y + 0.85}]
 
+# DUMP BYPASS, DAMPED
+# There is no room for the damping cap beside Cdump inside the core, so it stands in a column
+# left of the core's frame, level with Cdump, and its top plate reaches Cdump's on TopMetal1
+# only, across the space kept for the steer driver. Its resistor sits below it, grounded
+# to the frame underneath.
+set core_left [expr {min(min($cin_left, $r1x - $r1_hw), $replica_x0) - 3.5}]
+set cdamp3_plate [cap_plate $cdamp3_size]
+set cdamp3_right [expr {$core_left - 1.0}]
+set cdamp3_left [expr {$cdamp3_right - $cdamp3_plate}]
+set cdamp3_x [expr {$cdamp3_left + $cdamp3_plate / 2.0}]
+set cdamp3_y [expr {$cdump_y + ($cdump_plate - $cdamp3_plate) / 2.0}]
+place $cdamp3_cell $cdamp3_x $cdamp3_y
+
+set cdamp3_bottom [expr {$cdamp3_y - $cdamp3_plate / 2.0}]
+set rdamp3_y [expr {$cdamp3_bottom - 0.5 - [res_half_height $rdamp3_l]}]
+place $rdamp3_cell $cdamp3_x $rdamp3_y
+set rdamp3_pad_half [expr {$rdamp3_w / 2.0 - 0.07}]
+set rdamp3_top [expr {$rdamp3_y + [res_pad $rdamp3_l]}]
+set rdamp3_bottom [expr {$rdamp3_y - [res_pad $rdamp3_l]}]
+
+# damp3: resistor's upper pad to the damping cap's bottom plate, through several stacks
+set plate_edge [expr {$cdamp3_bottom + 0.3}]
+for {set k 0} {$k < $rdamp3_stacks} {incr k} {
+    set x [expr {$cdamp3_x - $rdamp3_pad_half + 0.4 + $k * (2.0 * $rdamp3_pad_half - 0.8) / ($rdamp3_stacks - 1)}]
+    stack $x $plate_edge 2 5
+    rect m2 [expr {$x - 0.3}] $rdamp3_top [expr {$x + 0.3}] $plate_edge
+}
+
+# gnd: resistor's lower pad and its ring down to the frame, on a sheet as wide as the pad
+set frame_y -1.5
+set rdamp3_ring_y [expr {$rdamp3_y - [res_ring $rdamp3_l]}]
+rect m2 [expr {$cdamp3_x - $rdamp3_pad_half}] [expr {$frame_y - 0.3}] \
+    [expr {$cdamp3_x + $rdamp3_pad_half}] [expr {$rdamp3_bottom + 0.185}]
+for {set x [expr {$cdamp3_x - $rdamp3_pad_half + 0.4}]} {$x <= $cdamp3_x + $rdamp3_pad_half - 0.4} \
+    {set x [expr {$x + 1.0}]} {
+    via 1 $x $frame_y
+    via 1 $x $rdamp3_ring_y
+}
+
+# vdd_dump: the damping cap's top plate to Cdump's
+set cdamp3_top_right [expr {$cdamp3_x + [cap_top $cdamp3_size] / 2.0}]
+set cdump_top_left [expr {$cdump_x - [cap_top $cdump_size] / 2.0}]
+set cdump_top_high [expr {$cdump_y + [cap_top $cdump_size] / 2.0}]
+rect m6 [expr {$cdamp3_top_right - 1.0}] [expr {$cdump_top_high - $dump_run_w}] \
+    [expr {$cdump_top_left + 1.0}] $cdump_top_high
+
 # FRAME
-# A ptap ring around the core carries gnd and the bias lines' pins sit at its left side.
-set x_min [expr {min(min($cin_left, $r1x - $r1_hw), $replica_x0) - 3.5}]
+# A ptap ring around the core and the dump bypass column carries gnd. The core's own left side
+# stays as a strip between the two, and the bias lines' pins sit on it.
+set x_min [expr {$cdamp3_left - 2.5}]
 set x_max [expr {$col_right + 2.5}]
 set y_min -2.0
 set y_max [expr {$d_y0 + $d_height + 2.0}]
@@ -690,16 +744,17 @@ ptap $x_min $y_min $x_max [expr {$y_min + 1.0}]
 ptap $x_min [expr {$y_max - 1.0}] $x_max $y_max
 ptap $x_min $y_min [expr {$x_min + 1.0}] $y_max
 ptap [expr {$x_max - 1.0}] $y_min $x_max $y_max
-pin gnd m1 $x_min $y_min [expr {$x_min + 1.0}] [expr {$y_min + 1.0}]
+ptap $core_left $y_min [expr {$core_left + 1.0}] $y_max
+pin gnd m1 $core_left $y_min [expr {$core_left + 1.0}] [expr {$y_min + 1.0}]
 
 # The bias lines stop short of the bypass column.
 set lines_right [expr {$col_x0 - 1.0}]
 foreach {name y} [list vdd $vdd_y det_base $base_y det_sink $sink_y] {
-    rect m3 [expr {$x_min + 1.6}] $y $lines_right [expr {$y + 0.8}]
-    pin $name m3 [expr {$x_min + 1.6}] $y [expr {$x_min + 2.6}] [expr {$y + 0.8}]
+    rect m3 [expr {$core_left + 1.6}] $y $lines_right [expr {$y + 0.8}]
+    pin $name m3 [expr {$core_left + 1.6}] $y [expr {$core_left + 2.6}] [expr {$y + 0.8}]
 }
-rect m3 [expr {$x_min + 0.2}] $gnd_y $lines_right [expr {$gnd_y + 0.8}]
-stack [expr {$x_min + 0.5}] [expr {$gnd_y + 0.4}] 1 3
+rect m3 [expr {$core_left + 0.2}] $gnd_y $lines_right [expr {$gnd_y + 0.8}]
+stack [expr {$core_left + 0.5}] [expr {$gnd_y + 0.4}] 1 3
 
 gds write $out_dir/lp60_core.gds
 quit -noprompt
