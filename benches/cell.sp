@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 vlevel level 0 {state*vddl}
 xsource data level vddl 0 sg13g2_buf_4
-xdriver data 0 0 0 0 gate pd_l vddl 0 lp60_driver
+xdriver data 0 0 0 0 0 gate gate_b pd_l iso_l vddl 0 lp60_driver
 
 * CORE WITH THE CELL PORT DRIVEN THROUGH ITS WIRE
 * The cascode's collector is left on Lc and not joined to the cell, so the probe sees the
@@ -19,7 +19,7 @@ xdriver data 0 0 0 0 gate pd_l vddl 0 lp60_driver
 itest 0 probe dc 0 ac 1
 rdc probe 0 1g
 xwire probe cell lp60_wire len=20
-xcore rf emit coll cell la lb gate 0 base2 vdd 0 0 det rep out vdd 0 mid det_vdet rep_vdet lp60_core
+xcore rf emit coll cell la lb gate 0 base2 vdd 0 0 det rep out vdd 0 mid det_vdet rep_vdet vdd 0 vdd vdd lp60_core
 xl2 la lb lp60_inductor l=140p
 xlc vdd coll lp60_inductor l=460p
 rrf rf 0 50

@@ -18,7 +18,7 @@ xdata_buffer data data_level vddl 0 sg13g2_buf_4
 * MACRO WITHOUT THE SEQUENCER, -15 DBM TONE FROM 0.3 NS, 50 OHM LOAD
 vrf rf_emf 0 sin(0 112.5m 60e9 0.3n)
 rsource rf_emf rf_in 50
-xanalog rf_in rf_out data pd 0 0 0 decision vdd vddl 0 lp60_analog
+xanalog rf_in rf_out data pd 0 0 0 0 decision vdd vddl 0 lp60_analog
 xload decision_buffered decision vddl 0 sg13g2_buf_1
 rload rf_out 0 50
 

@@ -1,7 +1,8 @@
-labpulse60 envelope edges, 400 ps data pulse on a CW 60 GHz tone
+labpulse60 envelope edges, 400 ps data pulse on a CW 60 GHz tone, both modes
 .include spice/lp60_core.spice
 .include spice/lp60_analog.spice
 .include sg13g2_stdcell.spice
+.param mode=0
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -11,11 +12,15 @@ vddl vddl 0 {vddl}
 vlevel level 0 pulse(0 {vddl} 100p 20p 20p 400p 10n)
 xsource data level vddl 0 sg13g2_buf_4
 
+* MODE THROUGH A KIT BUFFER
+vmode mode_level 0 {mode*vddl}
+xmode iso mode_level vddl 0 sg13g2_buf_4
+
 * MACRO WITHOUT THE SEQUENCER, -25 DBM SOURCE AND LOAD
 * The run starts from the operating point, so the bias is settled when the tone begins.
 vrf rf_emf 0 sin(0 35.6m 60e9)
 rsource rf_emf rf_in 50
-xanalog rf_in rf_out data 0 0 0 0 decision vdd vddl 0 lp60_analog
+xanalog rf_in rf_out data 0 iso 0 0 0 decision vdd vddl 0 lp60_analog
 xload decision_buffered decision vddl 0 sg13g2_buf_1
 rload rf_out 0 50
 
@@ -33,5 +38,11 @@ if vce_q1_max > vce_q2_max
   let vce_max = vce_q1_max
 end
 print vce_max
+
+* HIGH-ISOLATION MODE
+alterparam mode = 1
+reset
+tran 0.4p 1.3n 0 0.4p
+write edge_iso.raw v(rf_out) v(data)
 .endc
 .end

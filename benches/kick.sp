@@ -1,7 +1,8 @@
-labpulse60 off state kicked behind a reactive source, supplies through 1 nH
+labpulse60 off state in both modes kicked behind a reactive source, supplies through 1 nH
 .include spice/lp60_core.spice
 .include spice/lp60_analog.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param mode=0
 
 * SUPPLIES THROUGH THE PACKAGE
 vdd vdd_pin 0 {vdd}
@@ -11,9 +12,11 @@ vddl vddl_pin 0 {vddl}
 rvddl_bond vddl_pin vddl_bond 0.2
 lvddl_bond vddl_bond vddl 1n
 
-* DATA LOW THROUGH A KIT BUFFER
+* DATA LOW AND MODE THROUGH KIT BUFFERS
 vlevel level 0 0
 xsource data level vddl 0 sg13g2_buf_4
+vmode mode_level 0 {mode*vddl}
+xmode iso mode_level vddl 0 sg13g2_buf_4
 
 * MACRO WITHOUT THE SEQUENCER
 * The source is 10 ohm behind 0.8 nH, the reactive source that made the first design's off
@@ -21,7 +24,7 @@ xsource data level vddl 0 sg13g2_buf_4
 vkick kick 0 pulse(0 10m 100p 5p 5p 20p 100n)
 rsource kick source 10
 lsource source rf_in 0.8n
-xanalog rf_in rf_out data 0 0 0 0 decision vdd vddl 0 lp60_analog
+xanalog rf_in rf_out data 0 iso 0 0 0 decision vdd vddl 0 lp60_analog
 xload decision_buffered decision vddl 0 sg13g2_buf_1
 rload rf_out 0 50
 
@@ -33,14 +36,25 @@ rload rf_out 0 50
 .control
 set num_threads=1
 save v(rf_out)
-tran 1p 6n 0 1.5p
-meas tran early_max max v(rf_out) from=1n to=2n
-meas tran early_min min v(rf_out) from=1n to=2n
-meas tran late_max max v(rf_out) from=5n to=6n
-meas tran late_min min v(rf_out) from=5n to=6n
-let early_uv = (early_max - early_min)*1e6
-let late_uv = (late_max - late_min)*1e6
-let ring_ratio = late_uv/early_uv
-print early_uv late_uv ring_ratio
+foreach mode 0 1
+  alterparam mode = $mode
+  reset
+  tran 1p 6n 0 1.5p
+  meas tran early_max max v(rf_out) from=1n to=2n
+  meas tran early_min min v(rf_out) from=1n to=2n
+  meas tran late_max max v(rf_out) from=5n to=6n
+  meas tran late_min min v(rf_out) from=5n to=6n
+  let early_uv = (early_max - early_min)*1e6
+  let late_uv = (late_max - late_min)*1e6
+  let ring_ratio_mode = late_uv/early_uv
+  print early_uv late_uv ring_ratio_mode
+  set ratio$mode = "$&ring_ratio_mode"
+end
+* The larger of the two modes
+let ring_ratio = $ratio0
+if $ratio1 gt ring_ratio
+  let ring_ratio = $ratio1
+end
+print ring_ratio
 .endc
 .end

@@ -23,7 +23,7 @@ xstart_buffer st_start start_level vbench 0 sg13g2_buf_4
 
 * MACRO, NO RF, 50 OHM SOURCE AND LOAD
 rsource rf_in 0 50
-xmacro rf_in rf_out data pd st_clk st_rst_n st_start st_done st_pass vdd vddl 0 lp60_modulator
+xmacro rf_in rf_out data pd 0 st_clk st_rst_n st_start st_done st_pass vdd vddl 0 lp60_modulator
 rload rf_out 0 50
 
 .control

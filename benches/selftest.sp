@@ -26,7 +26,7 @@ xstart_buffer st_start start_level vddl 0 sg13g2_buf_4
 * through ON, PD and WAKE, so the stage wakes from PD with the tone present.
 vrf rf_emf 0 sin(0 63.2m 60e9 45n)
 rsource rf_emf rf_in 50
-xmacro rf_in rf_out data pd st_clk st_rst_n st_start st_done st_pass vdd vddl 0 lp60_modulator
+xmacro rf_in rf_out data pd 0 st_clk st_rst_n st_start st_done st_pass vdd vddl 0 lp60_modulator
 rload rf_out 0 50
 
 * ngspice cuts trtol to xtrtol (default 1) once an XSPICE event-driven instance is present,

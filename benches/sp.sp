@@ -1,11 +1,12 @@
-labpulse60 RF stage S-parameters, both data states, supplies through a package inductance
+labpulse60 RF stage S-parameters, both data states and both modes, supplies through a package inductance
 .include spice/lp60_core.spice
 .include spice/lp60_analog.spice
 .include sg13g2_stdcell.spice
 .include build/netlist/lp60_bias.spice
 .include build/netlist/lp60_driver.spice
 .include build/netlist/lp60_comparator.spice
-.param state=1 package=0
+.include build/netlist/lp60_steer.spice
+.param state=1 mode=0 package=0
 
 * SUPPLIES THROUGH THE PACKAGE
 * Each rail has a bond of its own, 0.2 ohm in series with the swept inductance.
@@ -16,12 +17,14 @@ vddl vddl_pin 0 {vddl}
 rvddl_bond vddl_pin vddl_bond 0.2
 lvddl_bond vddl_bond vddl {package}
 
-* DATA THROUGH A KIT BUFFER
+* DATA AND MODE THROUGH KIT BUFFERS
 vlevel level 0 {state*vddl}
 xsource data level vddl 0 sg13g2_buf_4
+vmode mode_level 0 {mode*vddl}
+xmode iso mode_level vddl 0 sg13g2_buf_4
 
 * MACRO WITHOUT THE SEQUENCER, AND ITS PORTS
-xanalog rf_in rf_out data 0 0 0 0 decision vdd vddl 0 lp60_analog
+xanalog rf_in rf_out data 0 iso 0 0 0 decision vdd vddl 0 lp60_analog
 xload decision_buffered decision vddl 0 sg13g2_buf_1
 v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
@@ -39,12 +42,15 @@ print vce_q1 vce_q2 ic_ma
 set index = 0
 foreach package 0 0.1n 0.3n 1n
   alterparam package = $package
-  foreach state 1 0
-    alterparam state = $state
-    reset
-    sp lin 219 1e9 110e9
-    set name = "sp_0_{$state}_{$index}.raw"
-    write $name S_1_1 S_1_2 S_2_1 S_2_2
+  foreach mode 0 1
+    alterparam mode = $mode
+    foreach state 1 0
+      alterparam state = $state
+      reset
+      sp lin 219 1e9 110e9
+      set name = "sp_{$mode}_{$state}_{$index}.raw"
+      write $name S_1_1 S_1_2 S_2_1 S_2_2
+    end
   end
   let next = $index + 1
   set index = "$&next"

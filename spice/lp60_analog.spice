@@ -3,16 +3,19 @@
 .include lp60_wire.spice
 
 * The macro less its sequencer: what every bench and the modulator share.
-.subckt lp60_analog rf_in rf_out data pd data_test pd_test test_en cmp_out vdd vddl gnd
+.subckt lp60_analog rf_in rf_out data pd iso data_test pd_test test_en cmp_out vdd vddl gnd
 
 * DRIVER AND SELECT
-xdriver data pd data_test pd_test test_en gate pd_l vddl gnd lp60_driver
+xdriver data pd iso data_test pd_test test_en gate gate_b pd_l iso_l vddl gnd lp60_driver
 
 * BIAS
-xbias pd_l vb1 det_base det_sink icmp vdd vddl gnd lp60_bias
+xbias pd_l vb1 det_base det_sink icmp ibias vdd vddl gnd lp60_bias
+
+* STEER DRIVER OF THE HIGH-ISOLATION MODE
+xsteer gate gate_b iso_l pd_l ibias vb2 steer vdd vddl gnd lp60_steer
 
 * RF PATH
-xstage rf_in rf_out gate vb1 det_base det_sink det rep vdd gnd lp60_rfstage
+xstage rf_in rf_out gate vb1 det_base det_sink det rep vb2 steer vdd gnd lp60_rfstage
 
 * SELF-TEST COMPARATOR
 xcomparator det rep icmp pd_l cmp_out vddl gnd lp60_comparator

@@ -88,3 +88,60 @@ def test_burst_picks_weakest_one(weak):
 def test_burst_without_zeros_fails():
     with pytest.raises(envelope.MeasurementError):
         envelope.burst_figures([6.0, 6.1], [True, True])
+
+
+def write_transient(path, columns):
+    """columns: name -> real vector, time first, in ngspice's ASCII raw format."""
+    names = list(columns)
+    count = len(columns[names[0]])
+    lines = ["Title: burst written by tests/test_envelope.py", "Date: none", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(count):
+        for index, name in enumerate(names):
+            lines.append((f" {point}\t" if index == 0 else "\t") + f"{columns[name][point]:.15e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("weak_mode", [0, 1])
+def test_burst_post_splits_the_modes(tmp_path, capsys, weak_mode):
+    # the default mode's burst, then the high-isolation mode's with a deeper off state; one of
+    # the two carries a weak one at half the voltage
+    weak = [0.2] * 7 + [0.1]
+    strong = [0.2] * 8
+    first = burst_waveforms(PATTERN, weak if weak_mode == 0 else strong, zero_amplitude=0.01)
+    second = burst_waveforms(PATTERN, weak if weak_mode == 1 else strong, zero_amplitude=0.0005)
+    offset = first[0][-1] + 0.4e-12
+    columns = {"time": np.concatenate([first[0], second[0] + offset])}
+    for index, name in enumerate(["v(rf_out)", "v(rf_emf)", "v(data)"], start=1):
+        columns[name] = np.concatenate([first[index], second[index]])
+    write_transient(tmp_path / "burst.raw", columns)
+    from labpulse import post
+    assert post.main(["burst", "--folder", str(tmp_path), "--iso-from", f"{offset * 1e9:.6f}"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    half, full = 20 * np.log10(2 * 0.1 / 0.2), 20 * np.log10(2 * 0.2 / 0.2)
+    assert float(printed["gain_db"]) == pytest.approx(half if weak_mode == 0 else full, abs=0.05)
+    assert float(printed["gain_iso_db"]) == pytest.approx(half if weak_mode == 1 else full, abs=0.05)
+    least_default = 0.1 if weak_mode == 0 else 0.2
+    least_iso = 0.1 if weak_mode == 1 else 0.2
+    assert float(printed["onoff_db"]) == pytest.approx(20 * np.log10(least_default / 0.01), abs=0.1)
+    assert float(printed["onoff_iso_db"]) == pytest.approx(20 * np.log10(least_iso / 0.0005), abs=0.2)
+
+
+def test_burst_post_split_outside_the_run_fails(tmp_path, capsys):
+    time, output, emf, data = burst_waveforms(PATTERN, [0.2] * 8)
+    write_transient(tmp_path / "burst.raw", {"time": time, "v(rf_out)": output, "v(rf_emf)": emf, "v(data)": data})
+    from labpulse import post
+    assert post.main(["burst", "--folder", str(tmp_path), "--iso-from", "100"]) == 1
+    assert "outside the run" in capsys.readouterr().err
+
+
+def test_edge_post_needs_the_mode_run(tmp_path, capsys):
+    time, output, emf, data = burst_waveforms([1], [0.2])
+    write_transient(tmp_path / "edge.raw", {"time": time, "v(rf_out)": output, "v(data)": data})
+    from labpulse import post
+    assert post.main(["edge", "--folder", str(tmp_path)]) == 0
+    assert "rise_ps" in capsys.readouterr().out
+    assert post.main(["edge", "--folder", str(tmp_path), "--modes", "2"]) == 1
+    assert "edge_iso.raw" in capsys.readouterr().err

@@ -116,6 +116,8 @@ def test_off_peak_each_mode():
     assert figures["off_peak_ghz"] == pytest.approx(BAND[np.argmin(abs(BAND - 21.5e9))] / 1e9)
     assert figures["off_peak_iso_db"] == pytest.approx(20 * np.log10(0.7))
     assert figures["off_peak_iso_ghz"] == pytest.approx(BAND[np.argmin(abs(BAND - 80e9))] / 1e9)
+    assert figures["off_peak_s21"] == pytest.approx(14.0)
+    assert figures["off_peak_iso_s21"] == pytest.approx(0.7)
 
 
 def test_missing_case_fails():

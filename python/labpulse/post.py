@@ -5,6 +5,8 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 from . import envelope, rawfile, stability
 
 
@@ -31,18 +33,34 @@ def sp(arguments):
 
 
 def edge(arguments):
-    plot = rawfile.read_plot(_folder(arguments) / "edge.raw", "transient")
-    rise, fall = envelope.pulse_edges(plot["time"], plot[arguments.output])
-    return {"rise_ps": rise * 1e12, "fall_ps": fall * 1e12}
+    """Edges of edge.raw, and of edge_iso.raw in the high-isolation mode when the deck sweeps both modes."""
+    figures = {}
+    for mode in range(arguments.modes):
+        suffix = "" if mode == 0 else "_iso"
+        plot = rawfile.read_plot(_folder(arguments) / f"edge{suffix}.raw", "transient")
+        rise, fall = envelope.pulse_edges(plot["time"], plot[arguments.output])
+        figures |= {f"rise{suffix}_ps": rise * 1e12, f"fall{suffix}_ps": fall * 1e12}
+    return figures
 
 
 def burst(arguments):
+    """Bit levels of burst.raw; with --iso-from, the run after that time is the high-isolation mode's burst."""
     plot = rawfile.read_plot(_folder(arguments) / "burst.raw", "transient")
-    gain, ones = envelope.bit_levels(plot["time"], plot[arguments.output], plot[arguments.source], plot[arguments.data],
-                                     arguments.bit_ps * 1e-12, arguments.bits)
-    least_on, ratio = envelope.burst_figures(gain, ones)
-    figures = {f"bit{index}_db": float(value) for index, value in enumerate(gain)}
-    return figures | {"gain_db": least_on, "onoff_db": ratio}
+    time = np.real(plot["time"])
+    windows = {"": time >= 0}
+    if arguments.iso_from is not None:
+        split = arguments.iso_from * 1e-9
+        if not time[0] < split < time[-1]:
+            raise ValueError(f"--iso-from {arguments.iso_from} ns lies outside the run")
+        windows = {"": time < split, "_iso": time >= split}
+    figures = {}
+    for suffix, inside in windows.items():
+        gain, ones = envelope.bit_levels(time[inside], plot[arguments.output][inside], plot[arguments.source][inside],
+                                         plot[arguments.data][inside], arguments.bit_ps * 1e-12, arguments.bits)
+        least_on, ratio = envelope.burst_figures(gain, ones)
+        figures |= {f"bit{index}{suffix}_db": float(value) for index, value in enumerate(gain)}
+        figures |= {f"gain{suffix}_db": least_on, f"onoff{suffix}_db": ratio}
+    return figures
 
 
 def main(argv=None):
@@ -54,7 +72,8 @@ def main(argv=None):
     parser.add_argument("--data", default="v(data)", help="vector of the data pin")
     parser.add_argument("--bit-ps", type=float, default=400.0)
     parser.add_argument("--bits", type=int, default=16)
-    parser.add_argument("--modes", type=int, default=1, help="modes the sp deck sweeps, default first")
+    parser.add_argument("--iso-from", type=float, help="burst: time in ns from which the run is the high-isolation mode's")
+    parser.add_argument("--modes", type=int, default=1, help="modes the deck sweeps, default first")
     parser.add_argument("--packages", type=int, default=4, help="package inductances the sp deck sweeps")
     arguments = parser.parse_args(argv)
     try:

@@ -100,6 +100,7 @@ def package_figures(cases, carrier_hz=60e9):
         figures[f"isolation{suffix}_db"] = min(case["isolation_db"] for case in each)
         figures[f"s11{suffix}_max_db"] = max(case["s11_max_db"] for case in each)
         figures[f"off_peak{suffix}_db"] = peak_db
+        figures[f"off_peak{suffix}_s21"] = 10 ** (peak_db / 20)
         figures[f"off_peak{suffix}_ghz"] = peak_hz / 1e9
         for package, case in zip(packages, each):
             figures[f"k{suffix}_package{package}"] = case["k_min"]
