@@ -11,11 +11,11 @@ xl2 la lb lp60_inductor l=140p
 
 * WIRE INDUCTANCE ESTIMATES
 * Layout must keep these runs within the lengths given here.
-xwire_emit emit_wire gnd lp60_wire len=20   ; Q1 emitter to ground, 20 um, 10 pH
-xwire_base2 base2 vb2 lp60_wire len=10      ; Q2 base to its decoupling cap, 10 um, 5 pH
-xwire_cell coll cell lp60_wire len=20       ; collector to switch cell, 20 um, 10 pH
-xwire_lc_top lc_top vdd lp60_wire len=20    ; Lc's top and its bypass to the vdd rail, 20 um, 10 pH
-xwire_coll3 coll3 vdd_dump lp60_wire len=10 ; Q3 collector to its bypass, 10 um, 5 pH
+xwire_emit emit_wire gnd lp60_wire len=4    ; Q1 emitter to ground, 4 um, 2 pH
+xwire_base2 base2 vb2 lp60_wire len=4       ; Q2 base to its decoupling cap, 4 um, 2 pH
+xwire_cell coll cell lp60_wire len=4        ; collector to switch cell, 4 um, 2 pH
+xwire_lc_top lc_top vdd lp60_wire len=34    ; Lc top and its bypass to the vdd rail, 34 um, 17 pH
+xwire_coll3 coll3 vdd_dump lp60_wire len=4  ; Q3 collector to its bypass, 4 um, 2 pH
 xwire_dump vdd_dump vdd lp60_wire len=20    ; Q3's bypass to the vdd rail, 20 um, 10 pH
 xwire_base3 steer base3 lp60_wire len=20    ; steer output to Q3 base, 20 um, 10 pH
 
