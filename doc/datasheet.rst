@@ -7,7 +7,9 @@ the common-base collector either tunes the output tank (data high) or shorts the
 (data low). The stage current never changes with the data, so the carrier is gated at up to
 2.5 Gb/s without current steps on the 1.8 V rail. A PTAT reference with a power-down pin biases
 the stage, and a detector pair, a comparator and a small sequencer give a production self-test
-that needs one CW tone and a digital pass/fail read.
+that needs one CW tone and a digital pass/fail read. With the iso pin high, the macro runs in
+a high-isolation mode in which the data also steers the stage current from Q2 into a dump device
+Q3, so the off state has no gain at any frequency and the isolation at 60 GHz exceeds 40 dB.
 
 We write these notes for a designer who integrates the macro. Every figure names the run that
 made it and whether it comes from the extracted core, the schematic or the envelope model.
@@ -19,21 +21,24 @@ Block diagram
 
                  vdd 1.8 V                                   vddl 1.2 V
                     |
-                    Lc                          data, pd ----------+
+                    Lc                          data, pd, iso -----+
  rf_in --Lb--Cin-+  |                                              v
                  | coll ---Cout--- rf_out      lp60_selftest --> lp60_driver --gate----+
             Q1 (CE) |                          (test_en,          |                   |
-                 | Q2 (CB), base decoupled      data_test,        pd_l                |
+                 | Q2 (CB), Q3 (dump)           data_test,        pd_l                |
                  Le |                           pd_test)          |                   v
                    +--- lp60_switch_cell (C2, L2, M1 beside C4) <-------------------- +
                    |                                              v
                    +--Cc-- lp60_detector (main) ----- det ---> lp60_comparator --> cmp_out
              vdd --Cc----- lp60_detector (replica) -- rep --->  (25 mV offset)      to lp60_selftest
 
-    lp60_core (drawn): the cascode, the switch cell, Cout and both detectors
-    lp60_bias: PTAT reference with a re-armed start-up, pd level shifter, Q1's mirror diode
+    lp60_core (drawn): the cascode with Q3 and the bypasses, the switch cell, Cout and both detectors
+    lp60_bias: PTAT reference with a re-armed start-up, pd level shifter, Q1's mirror diode,
+               the steer driver's tail current
+    lp60_steer: from the driver's iso_l, gate and gate_b, lifts Q3's base while iso is high and
+                data low, and drops Q2's base while iso is high
 
-The core is drawn in Magic (147.6 by 91.4 um). The inductors Lb (140 pH), Le (8 pH), Lc (460 pH)
+The core is drawn in Magic (203.4 by 115.6 um). The inductors Lb (140 pH), Le (8 pH), Lc (460 pH)
 and L2 (140 pH) are lumped models with a Q of 12 at 60 GHz, placed outside the core.
 
 .. image:: lp60_core_layout.png
@@ -65,6 +70,10 @@ Pins
      - 1.2 V
      - in
      - power-down while high (data is then forced low)
+   * - iso
+     - 1.2 V
+     - in
+     - high-isolation mode while high; ignored while the self-test runs
    * - st_clk
      - 1.2 V
      - in
@@ -95,7 +104,8 @@ Pins
      - common ground
 
 While the self-test runs (test_en high inside the macro) the sequencer drives the switch and
-power-down paths, and the data and pd pins are ignored.
+power-down paths, and the data, pd and iso pins are ignored, so the self-test always runs in the
+default mode.
 
 Operating conditions
 --------------------

@@ -64,22 +64,22 @@ VCE from 0.58 to 0.74 V by lowering Q2's base added 0.4 dB, Le 8 pH instead of 1
 and Nx = 6 was taken because it puts the on-state peak at 60 GHz (61 GHz for Nx = 5).
 
 * Input: Cin 0.4 pF, Q1's base fed from vb1 through a 2.02 kohm rppd, Lb 140 pH, Le 8 pH plus
-  the 10 pH emitter wire estimate.
+  the 2 pH emitter wire estimate.
 * Q2's base on vb2 through the base wire estimate, with Cdec (1.5 pF) from vb2 to ground and
   Rfeed (1 kohm rppd) from vdd to vb2.
 * Output: Lc 460 pH from lc_top, Cout 28 fF. lc_top has its own bypass in the core, Cbypass
   (1 pF) to ground and Cdamp (4 pF) in series with Rdamp (10 ohm rppd) to ground, and reaches
-  the vdd rail through a 20 um wire estimate.
-* Switch cell: C2 1 pF, L2 140 pH plus the 10 pH collector-to-cell wire estimate, M1
+  the vdd rail through a 34 um wire estimate.
+* Switch cell: C2 1 pF, L2 140 pH plus the 2 pH collector-to-cell wire estimate, M1
   sg13_lv_nmos 44 um in 22 fingers, C4 5 fF, 9.8 kohm rppd bleeds on la and lb, and C5 0.3 pF
   from the gate to ground.
 
 lp60_inductor is L in series with a spiral's metal loss of 2.5 mohm per pH, with the rest of
 the Q = 12 loss across the whole. Its Q at 60 GHz is 12.00 for both 460 pH and 140 pH (scratch
 AC run), and Lc drops 7 mV of DC at 6 mA. The wire inductance estimates (0.5 pH per um,
-lp60_wire) stay outside the core: 20 um in Q1's emitter path, 10 um from Q2's base to its
-decoupling, and 20 um from the collector to the cell. The drawn core keeps each of these runs
-shorter than its estimate (see Layout).
+lp60_wire) stay outside the core and follow the drawn runs: 4 um in Q1's emitter path, from
+Q2's base to its decoupling, from the collector to the cell and from Q3's collector to its
+bypass, and 34 um from Lc's top to the vdd rail (see Layout).
 
 Cell impedance at 60 GHz
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -253,6 +253,106 @@ The planted fault base2_decap_on_vdd netlists Q2's base wire to vdd, the first d
 arrangement, at the level above the core. It gives K = 0.69 at typical and 0.75 at fast with
 1 nH (scratch ``sim sp`` of the patched tree), and 0.60 to 0.84 over the four corners in the CI
 run, so stability_k fails.
+
+High-isolation mode
+~~~~~~~~~~~~~~~~~~~
+
+With iso high, the data also steers Q1's current from Q2 into a dump device Q3 whenever data is
+low, so the cell's short and the steering multiply. Q3 is an npn13G2 with Nx = 6, the size of
+Q2, with its emitter on node mid beside Q2 and its collector on coll3. coll3 reaches Q3's own
+bypass on vdd_dump (Cdump, 1 pF, and Cdamp3 of 4 pF in series with Rdamp3 of 15 ohm) through a
+4 um wire estimate, and vdd_dump reaches the vdd rail through a 20 um estimate of its own, away
+from Lc's top. The driver's select forces the mode off while test_en is high (iso_l = iso and
+not test_en), so the self-test runs in the default mode.
+
+lp60_steer drives Q3's base (base3) and sinks the drop on Q2's base:
+
+* A 1 mA tail (MT, 20 times the diode MD fed by ibias) is steered by two sg13_lv_nmos switches,
+  MA and MB (16 um), whose drains sit under two npn13G2 cascodes QA and QB (Nx = 1). QA's
+  collector carries the load RL (553 ohm) to vdd and is base3. The cascodes' bases sit on vc,
+  about 0.29 V under vdd (50 uA in RC, held by CC, a 10 um cap_cmim), so the lv drains stay
+  under 1.2 V. The cascodes are the level shift from the 1.2 V logic.
+* lift_b = NAND(iso_l, gate_b) drives MA and lift = NOR(iso_b, gate) drives MB, where gate is
+  the switch gate and gate_b the input of the driver's last stage, so each switch is one gate
+  after the last stage. MKA and MKB bleed 20 uA into each cascode's emitter so that the idle
+  side cannot float up.
+* MS (sg13_hv_nmos, 80 um) over the mirror copy MT2 sinks about 230 uA from vb2 while iso_l is
+  high, a drop of about 0.23 V on Rfeed. MS is hv because vb2 sits near vdd.
+* ibias is MP8 in the bias, half of MPQ on the temperature-flat line pq, about 52 uA at
+  typical. It is zero in power-down, and MPD grounds the mirror gate then, so base3 and vb2 sit
+  at vdd through RL and Rfeed.
+
+The tail runs in both modes, because it holds Q3's base under Q2's in the default mode too. The
+steer draws about 1.4 mA from vdd in the mode and about 1.2 mA in the default mode, and the
+macro's on-state power rises from 16.2 to 18.4 mW at typical. Without the steer's bias, Q3's
+base would rise to Q2's and Q3 would take about half the current (about -6 dB, by hand).
+
+DC levels (``signoff sim`` of an op deck of the sp bench's circuit at each corner, scratch,
+extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drop on vb2, iso, data high / low
+     - Q3's base under Q2's, default mode
+     - Q3's base under Q2's, iso, data high
+     - Q3's base over Q2's, iso, data low
+   * - typical
+     - 0.237 / 0.227 V
+     - 0.591 V
+     - 0.364 V
+     - 0.210 V
+   * - slow
+     - 0.207 / 0.199 V
+     - 0.551 V
+     - 0.353 V
+     - 0.184 V
+   * - slow_hot
+     - 0.218 / 0.195 V
+     - 0.515 V
+     - 0.320 V
+     - 0.172 V
+   * - fast
+     - 0.248 / 0.239 V
+     - 0.608 V
+     - 0.369 V
+     - 0.223 V
+
+The drop stays at or under 0.25 V, so Q2's VCE gains at most that much in the mode. The
+mode's largest input is -13 dBm (vce bench in the mode).
+
+The steering is weaker at 60 GHz than its DC ratio says. Q3's base sits on RL, and with a beta
+of about 4 at 60 GHz Q3's emitter looks like about 40 ohm, so a part of the signal current still
+reaches Q2. The mode's isolation is therefore about 45 dB at slow_hot against about 52 dB from
+the DC ratio alone, and the drop is set as high as the 0.25 V limit allows at fast.
+
+The design went through these attempts (``signoff sim sp`` and ``edge`` at the corners named,
+extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What it gave
+   * - hv NMOS pair driven from the 1.2 V logic, 12 um (scratch, schematic core)
+     - tail at 0.09 V and about 0.5 mA, base3 only 0.24 V under vdd, drop 83 mV at typical
+   * - lv switches under HBT cascodes, drop sink MS 20 um
+     - isolation in the mode 55.4 dB typical but 37.2 dB at slow_hot, off-state peak in the
+       mode +5.0 dB there: the drop was 0.157 V with data low, because MS starved MT2 at a
+       1.08 V gate
+   * - MS 80 um, MT2 9.2 um
+     - 45.2 to 57.4 dB in the mode, off-state peak -3.6 dB at worst
+   * - undamped Cdump (1 pF)
+     - default mode's least K with 1 nH at fast 0.91
+   * - Cdump with 4 pF and 15 ohm (2 pF and 15 ohm gave 1.46)
+     - least K with 1 nH at fast 1.59
+
+The envelope in the mode rose in 18 to 34 ps and fell in 42 to 67 ps on the schematic core
+(scratch edge runs at the four corners), once the steer took gate_b from the driver. Driven
+from the gate alone through three gates, the steer lagged the gate by about 160 ps, and MA's
+gate edge kicked the idle emitter up to 1.16 V, so the first fall took 131 ps at typical.
+
 
 Driver
 ------
@@ -718,16 +818,31 @@ procedure drawn twice, side by side in the same orientation with the same wiring
 det_sink, vdd and gnd, and each of their resistor strings has a grounded dummy bar at both
 ends. A ptap frame runs round the core, with a ptap strip under Q1 and Q2.
 
-The core measures 147.6 by 91.4 um. The bypass of lc_top takes a column of its own at the
+The core measures 203.4 by 115.6 um. The bypass of lc_top takes a column of its own at the
 right (Cdamp at the bottom, Rdamp above it, Cbypass on top, the two top plates joined on
-TopMetal1 over the resistor), and the bias lines stop short of it. Rfeed sits left of Q1's base
-resistor, its lower end on Cdec's top plate (vb2) by TopMetal1 and its upper end up the left
-edge to the vdd line. Rdamp reaches Cdamp's plate through eight via stacks, so the vias add
-little to its 10 ohm. The runs that the wire estimates stand for are drawn
-shorter than the estimates: base2 to vb2 (Q2's base to its decap) 2.1 um (estimate 10 um), coll to cell 3.7 um (20 um)
-and emit to gnd 1.2 um (20 um), centre to centre, so the estimates stay as upper bounds. The
-extracted core holds 235 fF of wiring capacitance (pex of the CI run). mid, det_vdet and
-rep_vdet are probe pins for the benches only.
+TopMetal1 over the resistor). Rfeed sits left of Q1's base resistor, its lower end on Cdec's top
+plate (vb2) by TopMetal1 and its upper end up the old left edge to the vdd line. Rdamp reaches
+Cdamp's plate through eight via stacks, so the vias add little to its 10 ohm.
+
+Q3 sits above the gap between Q1 and Q2, its emitter on the mid strap by a 7.7 um Metal2 run,
+and Cdump sits on top of Q3 with its plate tied to the gnd line by seven Metal4 ties. Cdamp3
+(51.6 um square) did not fit beside Cdump and takes a column left of the old core, with Rdamp3
+below it on five via stacks and a Metal2 sheet to the frame; a 10 um wide, 24 um long
+TopMetal1 run joins its plate to Cdump's. The area above the input cap, left of Cdump, is left
+free for the steer driver, which is not drawn yet (it is simulated from its schematic). The
+bias-line pins stay on the old left edge, about 56 um inside the new frame.
+
+The wire estimates at the level above follow the drawn runs, centre to centre, rounded up: Q1's
+emitter to gnd 3.9 um (estimate 4 um), Q2's base to its decap 3.5 um (4 um), the collector to
+the cell 3.7 um (4 um), Q3's collector to its bypass 3.8 um (4 um), and Lc's top to where the
+vdd rail would meet it 33.8 um (34 um). The first layout's estimates of 20, 10 and 20 um were
+upper bounds. With the drawn lengths the default mode gains 0.1 to 0.5 dB, the least isolation
+rises from 20.94 to 21.48 dB at slow_hot, the least K with 1 nH at fast falls from 1.59 to 1.28,
+and the stretch S11 reads -7.4 to -7.9 dB against -9.4 to -11.5 dB (``signoff sim sp`` at the
+four corners before and after the change). vdd_dump to the rail (20 um) and the steer to Q3's
+base (20 um) are not drawn and keep estimates. The extracted core holds 300 fF of wiring
+capacitance (pex of the core after Cdamp3 was drawn). mid, det_vdet and rep_vdet are probe pins
+for the benches only.
 
 The core's own configuration, signoff/lp60_core.toml, runs DRC and LVS and one row, core_gain,
 on the sp bench with the core alone. In signoff/labpulse60.toml the core takes the place of its
@@ -939,6 +1054,24 @@ Design failures
      - The driver's 500 ps delay at slow put the centre of the zero after the pulse past the
        end of the 1.3 ns run.
      - stage_edge and model_edge run to 1.6 ns.
+   * - The steer's hv NMOS switches left the tail at 0.09 V and the drop on Q2's base at 83 mV
+       (scratch, typical).
+     - An sg13_hv_nmos needs about 0.8 V of VGS at ss and -40 C, which a 1.08 V gate cannot give
+       with its source above the tail.
+     - lv NMOS switches under npn13G2 cascodes, and an 80 um hv switch over the drop sink (review
+       row D1).
+   * - The default mode's least K with 1 nH on the supplies fell to 0.91 at fast once Q3 was in.
+     - Q3's undamped 1 pF bypass resonates with the package and undid the damping at Lc's top.
+     - Cdump is damped by 4 pF in series with 15 ohm (review row D2); K is 1.59 there.
+   * - Isolation in the high-isolation mode 37.2 dB and off-state peak +5.0 dB at slow_hot.
+     - The drop sink's mirror was in triode under a 20 um hv switch at 1.08 V, so the drop was
+       0.157 V there.
+     - MS 80 um, MT2 9.2 um: drop 0.195 to 0.248 V, isolation 45 dB at slow_hot.
+   * - The envelope's fall in the mode took 131 ps at typical (schematic core, scratch).
+     - The steer ran three gates behind the switch gate, and MA's gate edge kicked the idle
+       cascode's emitter up to 1.16 V.
+     - The steer takes gate_b, the input of the driver's last stage, and bleeds 20 uA into each
+       cascode's emitter.
 
 Run times
 ---------

@@ -10,8 +10,10 @@ rerun at corners of the reviewer's own (V1 to V5 and the lesser points L1 to L4)
 by the envelope model's bench once it ran, and was not reviewed by anyone outside the design.
 The signed-off design was reviewed once more with its extracted core (W1), and the second
 revision that answers it, a stable off state and a high-isolation mode, was reviewed as a plan
-(P1 to P5). The stable off state is built. The high-isolation mode is not built yet, so its
-rows name no run. No limit was eased.
+(P1 to P5). Both are built. The steer driver of the high-isolation mode was then changed from
+the plan, and the change was reviewed as a plan by one fresh reviewer, who saw only the
+specification, the plan and the change and ran scratch simulations of single devices and of the
+steer circuit alone (D1 to D5). No limit was eased.
 
 Each row names the test or run that covers it. A run named as ``signoff sim BENCH`` is the
 bench of ``signoff/labpulse60.toml`` at the corners given, and every bench row runs at every
@@ -230,8 +232,9 @@ corner of the locked configuration in CI (``signoff run``).
      - serious
      - No drop in the default mode: the feed resistor carries only Q2's base current, so the
        base stays within about 10 mV of vdd. The drop belongs to the high-isolation mode alone.
-     - Default mode: vce bench in ``make crossings``. The high-isolation mode and its vce run
-       are not built yet and stand in signoff/pending.
+     - vce bench in both modes (-10 dBm in the default mode, -13 dBm in the high-isolation
+       mode, where the drop adds to Q2's VCE) at the corners and crossings, ``make
+       crossings``.
    * - P2
      - Nothing damps the default mode's off-state gain near 21.5 GHz. Getting under 0 dB would
        take about 32 ohm in Lc's cold end and 0.6 dB of gain.
@@ -244,17 +247,74 @@ corner of the locked configuration in CI (``signoff run``).
      - A Q3 smaller than Q2 breaks the steering (4.9% of the current left in Q2 at Nx = 2 at
        slow_hot).
      - serious
-     - Q3 at Nx = 6, the size of Q2.
-     - Not built yet. The high-isolation mode stands in signoff/pending.
+     - Q3 at Nx = 6, the size of Q2, drawn in the core beside Q2 on the mid strap.
+     - sp bench (row iso_isolation of the project's own) at every corner; planted fault
+       steer_drop_sink_small, which leaves Q3 barely above Q2 and fails iso_isolation.
    * - P4
      - The steer driver's budget did not close, and an input straight from the 1.08 V rail
        leaves its HBT tail 0.06 to 0.14 V.
      - minor
-     - About 1.3 mA and 2.5 mW, RC at most 30 ps, inputs through a level shift.
-     - Not built yet. The high-isolation mode stands in signoff/pending.
+     - Superseded by D1. The switches are lv NMOS devices driven from the 1.2 V logic, and two
+       npn13G2 cascodes over them are the level shift. The steer draws about 1.4 mA from vdd.
+     - edge bench in the mode (rows iso_rise, iso_fall), power bench in the mode (row
+       iso_power), every corner (power at typical).
    * - P5
      - Q3 dumps about half of Q1's 60 GHz current into Lc's top, which the collector sees
        through Lc.
      - minor
-     - Q3's collector on its own vdd connection with a local bypass, away from Lc's top.
-     - Not built yet. The high-isolation mode stands in signoff/pending.
+     - Q3's collector on its own bypass (1 pF direct, and 4 pF in series with 15 ohm, see D2),
+       which reaches the vdd rail through a wire estimate of its own, away from Lc's top.
+     - sp bench (row iso_isolation) at every corner.
+   * - D1
+     - A pair of sg13_hv_nmos switches driven from 1.08 V logic has no width that works. At ss
+       and -40 C a 20 um device carrying 1 mA leaves its source at -0.14 V, the tail falls to
+       0.33 mA and Q3's base sits only 0.03 to 0.04 V under Q2's with data high, which costs
+       2.4 to 3.5 dB of gain. Wide enough devices load Q3's base with 106 to 244 fF. The
+       drop sink MS was starved the same way. Confirmed here on the whole stage: the hv pair
+       left the tail at 0.09 V and the drop at 83 mV at typical (scratch).
+     - serious
+     - The switches MA and MB are sg13_lv_nmos (16 um), driven from the 1.2 V logic, under two
+       npn13G2 cascodes QA and QB whose bases sit on vc, about 0.29 V under vdd. The cascodes
+       keep the lv drains under 1.2 V and are the level shift. The drop sink's hv switch MS is
+       80 um wide, so its lv mirror stays in saturation at a 1.08 V gate.
+     - op runs of the steer in the whole stage at the four corners (design notes), edge bench
+       in the mode (rows iso_rise and iso_fall), sp bench (iso_gain, iso_isolation) at every
+       corner.
+   * - D2
+     - Q3 is a common-base device whose base sits on 500 ohm, and its undamped 1 pF bypass on
+       vdd_dump rings at 5 GHz with 1 nH on the supplies: a kick at node X grew from 8.5 to
+       9.9 mVpp over 28 ns at slow and cold in the reviewer's own input network. Here, the
+       undamped bypass took the default mode's least K with 1 nH at fast from 1.45 to 0.91
+       (sp bench, extracted core).
+     - serious
+     - Q3's bypass is damped by 4 pF in series with 15 ohm, drawn beside Cdump. K with 1 nH at
+       fast is then 1.59.
+     - sp bench (stability_k and stability_b1 over both modes and every supply case) and kick
+       bench (kick_ring, the larger of both modes), every corner.
+   * - D3
+     - The steer's tail current is not named in the plan. A PTAT current would leave 0.22 V of
+       margin of Q3's base under Q2's at -40 C and a 0.27 V drop at 85 C.
+     - minor
+     - ibias is a copy of the bias's temperature-flat line pq (MP8, half of MPQ, about 52 uA at
+       typical). The drop on Q2's base with data high is 0.207 to 0.248 V over the corners
+       (0.195 to 0.239 V with data low), and Q3's base sits 0.32 to 0.37 V under Q2's with
+       data high.
+     - op runs at the four corners (design notes); sp bench, iso rows.
+   * - D4
+     - The mode's isolation budget of 71 dB assumed a low-impedance base for Q3. With Q3's base
+       on the load resistor its emitter is about 41 ohm at 60 GHz, and the steering alone gives
+       about 28 dB at slow_hot, about 48 dB with the cell.
+     - minor
+     - The budget is carried at about 45 dB at slow_hot. The drop is set near 0.23 V there.
+     - sp bench (row iso_isolation, at least 40 dB) at every corner.
+   * - D5
+     - The change does not declare that the steer's tail also runs in the default mode (about
+       1.9 mW), nor that the default mode's gain now needs the steer's bias (without it Q3's
+       base rises to Q2's and Q3 takes about half the current, roughly -6 dB).
+     - minor
+     - Declared in the design notes and the datasheet. The on-state power of the default mode
+       rises from 16.2 to about 18.4 mW. A lost steer bias costs about 6 dB (the reviewer's hand
+       figure, not simulated here). The self-test's trip lies 7.7 to 9.0 dB under nominal at
+       typical, slow and fast, so it does not screen that fault there, and the datasheet says
+       so.
+     - power bench (row power_on) at typical.

@@ -75,25 +75,26 @@ PACKAGE = 3
 
 
 def sparameter_runs(runs):
-    """(data high, data low, run folder) of every corner."""
+    """(data high, data low, run folder, data low in the high-isolation mode) of every corner."""
     stages = {}
     for corner in CORNERS:
         folder = run_folder(runs, "sp", corner)
         stages[corner] = (two_port(folder / f"sp_0_1_{PACKAGE}.raw", "on"), two_port(folder / f"sp_0_0_{PACKAGE}.raw", "off"),
-                          folder)
+                          folder, two_port(folder / f"sp_1_0_{PACKAGE}.raw", "off_iso"))
     return stages
 
 
 def sparameter_plot(stages):
-    on, off, _ = stages["typical"]
+    on, off, _, off_iso = stages["typical"]
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS[1:]:
-        corner_on, corner_off, _ = stages[corner]
+        corner_on, corner_off, _, _ = stages[corner]
         axes.plot(corner_on.f / 1e9, stability.db(corner_on.s[:, 1, 0]), color=COLOURS[corner], linewidth=0.6,
                   label=f"S21 {corner}, both states")
         axes.plot(corner_off.f / 1e9, stability.db(corner_off.s[:, 1, 0]), color=COLOURS[corner], linewidth=0.6)
 
     traces = [("S21 data high", on, 1, 0, "-", "black"), ("S21 data low", off, 1, 0, "--", "black"),
+              ("S21 data low, iso high", off_iso, 1, 0, ":", "tab:purple"),
               ("S11 data high", on, 0, 0, "-", "tab:orange"), ("S11 data low", off, 0, 0, "--", "tab:orange")]
     for label, state, row, column, style, colour in traces:
         axes.plot(state.f / 1e9, stability.db(state.s[:, row, column]), style, color=colour, linewidth=1.6,
@@ -199,10 +200,10 @@ def detector_plot(runs):
 
 # TOUCHSTONE
 def touchstone(stages, target):
-    on, off, folder = stages
+    on, off, folder, off_iso = stages
     corner = corner_description(folder)
     paths = []
-    for state, level, suffix in ((on, "high", "on"), (off, "low", "off")):
+    for state, level, suffix in ((on, "high", "on"), (off, "low", "off"), (off_iso, "low and iso high", "off_iso")):
         network = state.copy()
         network.frequency.unit = "ghz"
         network.comments = (f"labpulse60 RF stage with the extracted lp60_core, data {level}\n"
