@@ -75,7 +75,7 @@ def transient(folder, name):
 def stage_gains(folder, values):
     printed = run(folder, "stage_sp", values)
     try:
-        return printed["gain_on_db"], printed["gain_off_db"]
+        return printed["gain_on_db"], printed["gain_off_db"], printed["gain_off_iso_db"]
     except KeyError as missing:
         raise BenchError(f"stage_sp printed no {missing}") from None
 
@@ -220,18 +220,19 @@ def main():
     figures = {}
 
     # BLOCK RUNS AND FIT
-    gain_on, gain_off = stage_gains(folder, values)
+    gain_on, gain_off, gain_off_iso = stage_gains(folder, values)
     tau_rise, tau_fall = edge_constants(folder, values)
     settle, tau_wake = wake_constant(folder, values)
     detector, points = detector_fit(folder, values, vt)
     offset, tau_cmp = comparator_fit(folder, values)
-    parameters = {"gain_on_db": gain_on, "gain_off_db": gain_off, "tau_rise": tau_rise, "tau_fall": tau_fall,
-                  "tau_wake": tau_wake} | detector | {"cmp_offset": offset, "tau_cmp": tau_cmp, "vlogic": vddl}
+    parameters = {"gain_on_db": gain_on, "gain_off_db": gain_off, "gain_off_iso_db": gain_off_iso,
+                  "tau_rise": tau_rise, "tau_fall": tau_fall, "tau_wake": tau_wake}
+    parameters |= detector | {"cmp_offset": offset, "tau_cmp": tau_cmp, "vlogic": vddl}
     for index, (swing, rise) in enumerate(points):
         figures[f"sweep{index}_swing_mv"] = swing * 1e3
         figures[f"sweep{index}_det_mv"] = rise * 1e3
     figures |= {
-        "fit_gain_on_db": gain_on, "fit_gain_off_db": gain_off,
+        "fit_gain_on_db": gain_on, "fit_gain_off_db": gain_off, "fit_gain_off_iso_db": gain_off_iso,
         "fit_tau_rise_ps": tau_rise * 1e12, "fit_tau_fall_ps": tau_fall * 1e12,
         "fit_wake_settle_ns": settle * 1e9, "fit_tau_wake_ns": tau_wake * 1e9,
         "fit_det_scale": detector["det_scale"], "fit_det_coupling": detector["det_coupling"],
@@ -257,11 +258,11 @@ def main():
     figures["model_gain_db"] = model_gain
     figures["gain_error_db"] = abs(model_gain - transistor_gain)
 
-    # PRBS7 ON THE MODEL
+    # PRBS7 ON THE MODEL IN BOTH MODES
     values["PATTERN"] = pattern_pwl(prbs7(PRBS_BITS), vddl)
     run(folder, "model_prbs", values)
-    _, ratio = least_on_gain(transient(folder, "model_prbs"), PRBS_BITS, None)
-    figures["prbs_onoff_db"] = ratio
+    _, figures["prbs_onoff_db"] = least_on_gain(transient(folder, "model_prbs"), PRBS_BITS, None)
+    _, figures["prbs_onoff_iso_db"] = least_on_gain(transient(folder, "model_prbs_iso"), PRBS_BITS, None)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

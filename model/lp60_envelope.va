@@ -12,29 +12,30 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lp60_envelope(data, pd, data_test, pd_test, test_en, rf_in, rf_out, det, rep, cmp_out);
-    input data, pd, data_test, pd_test, test_en, rf_in;
+module lp60_envelope(data, pd, iso, data_test, pd_test, test_en, rf_in, rf_out, det, rep, cmp_out);
+    input data, pd, iso, data_test, pd_test, test_en, rf_in;
     output rf_out, det, rep, cmp_out;
-    electrical data, pd, data_test, pd_test, test_en, rf_in, rf_out, det, rep, cmp_out;
+    electrical data, pd, iso, data_test, pd_test, test_en, rf_in, rf_out, det, rep, cmp_out;
     electrical switch_state, bias_state, hold, decision;
 
     // STAGE
-    parameter real gain_on_db = 10.956;         // S21 at 60 GHz, data high
-    parameter real gain_off_db = -12.323;       // S21 at 60 GHz, data low
-    parameter real tau_rise = 14.83e-12 from (0:inf);
-    parameter real tau_fall = 13.59e-12 from (0:inf);
+    parameter real gain_on_db = 11.086;         // S21 at 60 GHz, data high
+    parameter real gain_off_db = -11.617;       // S21 at 60 GHz, data low
+    parameter real gain_off_iso_db = -46.653;   // S21 at 60 GHz, data low, high-isolation mode
+    parameter real tau_rise = 15.37e-12 from (0:inf);
+    parameter real tau_fall = 12.84e-12 from (0:inf);
 
     // BIAS
-    parameter real tau_wake = 7.093e-9 from (0:inf);   // 2% settling time over ln 50
+    parameter real tau_wake = 7.141e-9 from (0:inf);   // 2% settling time over ln 50
     parameter real tau_sleep = 1e-9 from (0:inf);    // not fitted, power-down is not timed
 
     // DETECTOR PAIR
-    parameter real det_scale = 1.170 from (0:inf);     // a in a VT ln I0(k Vc / VT)
-    parameter real det_coupling = 0.5838 from (0:inf);  // k, base swing over collector swing
-    parameter real coll_per_out = 2.062 from (0:inf);  // collector swing over rf_out
+    parameter real det_scale = 1.194 from (0:inf);     // a in a VT ln I0(k Vc / VT)
+    parameter real det_coupling = 0.5769 from (0:inf);  // k, base swing over collector swing
+    parameter real coll_per_out = 2.072 from (0:inf);  // collector swing over rf_out
     parameter real det_quiescent = 0.2279;
     parameter real rep_quiescent = 0.2279;
-    parameter real tau_det = 0.305e-9 from (0:inf);
+    parameter real tau_det = 0.299e-9 from (0:inf);
 
     // COMPARATOR
     parameter real cmp_offset = 27.04e-3;
@@ -47,7 +48,7 @@ module lp60_envelope(data, pd, data_test, pd_test, test_en, rf_in, rf_out, det, 
     // Scales the RC nodes to picofarads so that their currents stay near the usual tolerances.
     localparam real cnode = 1e-12;
 
-    real vt, select, data_in, pd_in, switch_target, bias_target, rising, tau;
+    real vt, select, data_in, pd_in, iso_in, switch_target, bias_target, rising, tau;
     real gain_on, gain_off, gain, coll_swing, det_target, cmp_target;
 
     // Logic level between 0 and 1, switching at half the rail.
@@ -84,11 +85,12 @@ module lp60_envelope(data, pd, data_test, pd_test, test_en, rf_in, rf_out, det, 
         vt = `P_K * $temperature / `P_Q;
 
         // PIN SELECT
-        // The driver passes the sequencer's controls while test_en is high, and holds data
-        // low in power-down.
+        // The driver passes the sequencer's controls while test_en is high, holds data low in
+        // power-down, and forces the high-isolation mode off while test_en is high.
         select = level(V(test_en), vlogic);
         data_in = select * level(V(data_test), vlogic) + (1 - select) * level(V(data), vlogic);
         pd_in = select * level(V(pd_test), vlogic) + (1 - select) * level(V(pd), vlogic);
+        iso_in = (1 - select) * level(V(iso), vlogic);
         switch_target = data_in * (1 - pd_in);
         bias_target = 1 - pd_in;
 
@@ -103,8 +105,10 @@ module lp60_envelope(data, pd, data_test, pd_test, test_en, rf_in, rf_out, det, 
         I(bias_state) <+ cnode * ddt(V(bias_state)) + cnode * (V(bias_state) - bias_target) / tau;
 
         // GAIN
+        // The high-isolation mode lowers the on-state gain by only 0.2 to 0.3 dB, so gain_on_db
+        // serves both modes.
         gain_on = pow(10, gain_on_db / 20);
-        gain_off = pow(10, gain_off_db / 20);
+        gain_off = iso_in * pow(10, gain_off_iso_db / 20) + (1 - iso_in) * pow(10, gain_off_db / 20);
         gain = V(bias_state) * (gain_off + (gain_on - gain_off) * V(switch_state));
         V(rf_out) <+ gain * V(rf_in);
 

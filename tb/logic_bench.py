@@ -72,6 +72,7 @@ class Case:
     checks: list
     parameters: dict = field(default_factory=dict)
     pd: int = 0
+    iso: int = 0
     reset: list = field(default_factory=lambda: list(RESET))
     start: list = field(default_factory=lambda: list(START))
     stop: float = STOP
@@ -88,6 +89,7 @@ def model_defaults():
 def cases(defaults):
     end = STOP - 1e-9
     reference_up = 0.5 * defaults["rep_quiescent"]
+    off_between_modes = INCIDENT * 10 ** ((defaults["gain_off_db"] + defaults["gain_off_iso_db"]) / 40)
     trip = fit.trip_gain_db(defaults["det_scale"], defaults["det_coupling"], defaults["coll_per_out"],
                             fit.thermal_voltage(CELSIUS), TOP_OFFSET, INCIDENT)
 
@@ -97,6 +99,12 @@ def cases(defaults):
     return [
         Case("good", result(1, 1) + [highest("test_en_run", "test_en", 30e-9, 190e-9, 1),
                                      at("test_en_end", "test_en", end, 0)]),
+
+        # iso high throughout: the self-test's off state is the default mode's, and the mode
+        # returns once test_en falls.
+        Case("good_iso", [at("off_in_test", "rf_out", 95e-9, 1, off_between_modes),
+                          at("off_after", "rf_out", end, 0, off_between_modes)] + result(1, 1), iso=1),
+
         Case("stuck_low", result(1, 0), {"gain_on_db": defaults["gain_on_db"] - STUCK_LOW_DB}),
         Case("near_trip", result(1, 1), {"gain_on_db": trip + NEAR_TRIP_DB}),
 
@@ -170,6 +178,7 @@ def simulate(folder, case, template, kit, defaults):
         "RESET": pwl(case.reset),
         "START": pwl(case.start),
         "PD": f"{case.pd * VDDL:g}",
+        "ISO": f"{case.iso * VDDL:g}",
         "PARAMETERS": " ".join(f"{name}={value:.6g}" for name, value in case.parameters.items()),
         "PRE_OSDI": "\n".join(f"pre_osdi {path}" for path in [*(kit[name] for name in ngspice.KIT_OSDI), MODEL_OSDI]),
         "STOP": f"{case.stop:.6g}",

@@ -11,6 +11,7 @@ vclk st_clk 0 pulse(0 {vddl} 1n 50p 50p 1.95n 4n)
 vrst st_rst_n 0 pwl($RESET)
 vstart st_start 0 pwl($START)
 vpd pd 0 $PD
+viso iso 0 $ISO
 vdata data 0 0
 
 * -20 DBM CW TONE INTO A MATCHED INPUT
@@ -21,14 +22,14 @@ rinput rf_in 0 50
 
 * SEQUENCER AND MACRO
 xsequencer st_clk st_rst_n st_start cmp_out test_en data_test pd_test st_done st_pass vddl 0 lp60_selftest_cosim
-nmacro data pd data_test pd_test test_en rf_in rf_out det rep cmp_out lp60_macro
+nmacro data pd iso data_test pd_test test_en rf_in rf_out det rep cmp_out lp60_macro
 .model lp60_macro lp60_envelope $PARAMETERS
 rload rf_out 0 50
 
 .control
 set num_threads=1
 $PRE_OSDI
-save v(st_done) v(st_pass) v(test_en) v(data_test) v(cmp_out) v(rep)
+save v(st_done) v(st_pass) v(test_en) v(data_test) v(cmp_out) v(rep) v(rf_out)
 tran 20p $STOP
 $MEASURES
 .endc

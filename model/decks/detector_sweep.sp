@@ -23,7 +23,7 @@ vstep3 step2 step3 sin(0 19.92m 60e9 5n)
 vstep4 step3 step4 sin(0 39.66m 60e9 7n)
 vstep5 step4 0 sin(0 79.33m 60e9 9n)
 rsource rf_emf rf_in 50
-xanalog rf_in rf_out data pd 0 0 0 decision vdd vddl 0 lp60_analog
+xanalog rf_in rf_out data pd 0 0 0 0 decision vdd vddl 0 lp60_analog
 xload decision_buffered decision vddl 0 sg13g2_buf_1
 rload rf_out 0 50
 

@@ -12,7 +12,7 @@ vrf rf_emf 0 35.6m
 rsource rf_emf rf_in 50
 rinput rf_in 0 50
 
-nmacro data pd idle idle idle rf_in rf_out det rep decision lp60_macro
+nmacro data pd idle idle idle idle rf_in rf_out det rep decision lp60_macro
 .model lp60_macro lp60_envelope $PARAMETERS
 
 .control

@@ -15,7 +15,7 @@ xsource data level vddl 0 sg13g2_buf_4
 * MACRO WITHOUT THE SEQUENCER, -25 DBM SOURCE AND LOAD
 vrf rf_emf 0 sin(0 35.6m 60e9)
 rsource rf_emf rf_in 50
-xanalog rf_in rf_out data 0 0 0 0 decision vdd vddl 0 lp60_analog
+xanalog rf_in rf_out data 0 0 0 0 0 decision vdd vddl 0 lp60_analog
 xload decision_buffered decision vddl 0 sg13g2_buf_1
 rload rf_out 0 50
 

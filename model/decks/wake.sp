@@ -16,7 +16,7 @@ xdata_buffer data data_level vddl 0 sg13g2_buf_4
 
 * MACRO WITHOUT THE SEQUENCER, NO RF
 rsource rf_in 0 50
-xanalog rf_in rf_out data pd 0 0 0 decision vdd vddl 0 lp60_analog
+xanalog rf_in rf_out data pd 0 0 0 0 decision vdd vddl 0 lp60_analog
 xload decision_buffered decision vddl 0 sg13g2_buf_1
 rload rf_out 0 50
 
