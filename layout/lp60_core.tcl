@@ -19,9 +19,9 @@ set rfeed_l 3.6
 set cdump_size 25.8          ;# Q3 collector supply bypass
 set cdump_pitch 3.0          ;# its plate up to the gnd line
 set cdamp3_size 51.6         ;# Q3 collector supply bypass, damped
-set rdamp3_w 13.0            ;# its damping resistor, rppd
+set rdamp3_w 40.0            ;# its damping resistor, rppd, about 5 ohm
 set rdamp3_l 0.5
-set rdamp3_stacks 5          ;# vias from its pad to the damping cap's plate
+set rdamp3_stacks 12         ;# vias from its pad to the damping cap's plate
 set dump_run_w 10.0          ;# TopMetal1 from the damping cap to Cdump
 set cbypass_size 25.8        ;# Lc top bypass, direct
 set cdamp_size 51.6          ;# Lc top bypass, damped

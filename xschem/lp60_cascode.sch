@@ -23,7 +23,7 @@ T {Q3 dump, Nx=6 as Q2, so the
 steering ratio holds at slow_hot} 850 -10 0 0 0.2 0.2 {}
 T {1 pF, Q3's own bypass,
 away from Lc's top} 990 -85 0 0 0.2 0.2 {}
-T {4 pF and 15 ohm damp it
+T {4 pF and 5 ohm damp it
 against the package, 1 nH} 1090 -85 0 0 0.2 0.2 {}
 N 160 160 270 160 {}
 N 330 160 460 160 {}
@@ -77,7 +77,7 @@ C {sg13g2_pr/npn13G2.sym} 800 -40 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=6}
 C {sg13g2_pr/cap_cmim.sym} 960 -70 0 0 {name=Cdump model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 -40 0 0 {name=l8 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1060 -70 0 0 {name=Cdamp3 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1060 -10 0 0 {name=Rdamp3 w=13e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1060 -10 0 0 {name=Rdamp3 w=40e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 1060 -40 0 0 {name=l10 lab=damp3}
 C {lab_pin.sym} 1060 20 0 0 {name=l11 lab=gnd}
 C {lab_pin.sym} 860 -40 2 0 {name=l9 lab=gnd}
