@@ -260,7 +260,7 @@ High-isolation mode
 With iso high, the data also steers Q1's current from Q2 into a dump device Q3 whenever data is
 low, so the cell's short and the steering multiply. Q3 is an npn13G2 with Nx = 6, the size of
 Q2, with its emitter on node mid beside Q2 and its collector on coll3. coll3 reaches Q3's own
-bypass on vdd_dump (Cdump, 1 pF, and Cdamp3 of 4 pF in series with Rdamp3 of 15 ohm) through a
+bypass on vdd_dump (Cdump, 1 pF, and Cdamp3 of 4 pF in series with Rdamp3 of 5 ohm) through a
 4 um wire estimate, and vdd_dump reaches the vdd rail through a 20 um estimate of its own, away
 from Lc's top. The driver's select forces the mode off while test_en is high (iso_l = iso and
 not test_en), so the self-test runs in the default mode.
@@ -346,7 +346,9 @@ extracted core):
    * - undamped Cdump (1 pF)
      - default mode's least K with 1 nH at fast 0.91
    * - Cdump with 4 pF and 15 ohm (2 pF and 15 ohm gave 1.46)
-     - least K with 1 nH at fast 1.59
+     - least K with 1 nH at fast 1.59 (with the first layout's wire estimates)
+   * - Rdamp3 at 5 ohm, wire estimates at the drawn lengths
+     - least K with 1 nH 1.46 at fast and 1.04 at the worst crossing (see Crossings)
 
 The envelope in the mode rose in 18 to 34 ps and fell in 42 to 67 ps on the schematic core
 (scratch edge runs at the four corners), once the steer took gate_b from the driver. Driven
@@ -697,9 +699,10 @@ crossings/labpulse60_crossings.toml, which is kept out of signoff/ because CI ru
 whole. The crossings are slow and cold at 1.89 V and 1.32 V (ss, -40 C, wcs passives and
 HBTs), fast and hot at 1.71 V and 1.08 V (ff, 85 C, bcs), slow transistors with fast passives
 (ss, -40 C, 1.71 V and 1.08 V, res, cap and hbt bcs) and fast transistors with slow passives
-(ff, 85 C, 1.89 V and 1.32 V, wcs). Slow and hot is a corner of its own. Figures from ``make
-crossings`` of commit 76cb018, on the extracted core, in
-the default mode:
+(ff, 85 C, 1.89 V and 1.32 V, wcs). Slow and hot is a corner of its own. Figures from the crossings run of this revision
+(``signoff sim`` of crossings/labpulse60_crossings.toml with the benches of ``make crossings``;
+sp and kick after Rdamp3 went to 5 ohm, the other benches just before, which that change does
+not touch), on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -710,99 +713,118 @@ the default mode:
      - slow transistors, fast passives
      - fast transistors, slow passives
    * - gain (least over 0 to 1 nH)
-     - 10.96 dB
-     - 10.30 dB
-     - 12.17 dB
-     - 8.41 dB
+     - 11.27 dB
+     - 10.78 dB
+     - 12.89 dB
+     - 8.51 dB
    * - isolation (least over 0 to 1 nH)
-     - 22.86 dB
-     - 22.59 dB
-     - 22.82 dB
-     - 22.32 dB
-   * - least K, 0 / 0.1 / 0.3 / 1 nH
-     - 4.19 / 2.58 / 2.23 / 1.91
-     - 5.37 / 2.04 / 1.79 / 1.47
-     - 5.43 / 1.68 / 1.32 / 1.05
-     - 4.46 / 3.56 / 3.32 / 2.92
+     - 23.20 dB
+     - 21.42 dB
+     - 21.86 dB
+     - 22.34 dB
+   * - least K, default mode, 0 / 0.1 / 0.3 / 1 nH
+     - 3.84 / 3.26 / 2.60 / 2.39
+     - 4.59 / 2.18 / 1.63 / 1.47
+     - 4.44 / 1.63 / 1.18 / 1.04
+     - 4.32 / 4.23 / 4.09 / 3.85
+   * - least K, high-isolation mode, 0 / 0.1 / 0.3 / 1 nH
+     - 13.07 / 3.47 / 2.78 / 2.24
+     - 15.00 / 2.79 / 2.19 / 1.73
+     - 13.83 / 2.01 / 1.76 / 1.40
+     - 15.92 / 6.00 / 4.27 / 3.18
    * - least B1
-     - 2.47e-5
-     - 1.68e-5
-     - 1.68e-5
-     - 2.45e-5
-   * - off-state S21 peak
-     - 21.96 dB at 20.5 GHz
-     - 22.73 dB at 21.5 GHz
-     - 24.20 dB at 21.5 GHz
-     - 20.58 dB at 20.5 GHz
-   * - kick ring_ratio
-     - 8.5e-8
-     - 2.9e-8
-     - 1.2e-7
-     - 5.9e-8
-   * - worst S11, 58 to 62 GHz
-     - -9.79 dB
-     - -11.04 dB
-     - -12.51 dB
-     - -9.24 dB
-   * - envelope rise
-     - 32.1 ps
-     - 35.5 ps
-     - 38.4 ps
-     - 27.7 ps
-   * - envelope fall
-     - 27.9 ps
-     - 27.3 ps
-     - 27.8 ps
-     - 29.0 ps
+     - 2.68e-5
+     - 1.82e-5
+     - 1.83e-5
+     - 2.65e-5
+   * - off-state S21 peak, default mode
+     - 21.59 dB at 20.5 GHz
+     - 22.31 dB at 21.5 GHz
+     - 23.92 dB at 21.5 GHz
+     - 20.13 dB at 20.5 GHz
+   * - gain, isolation and off-state peak in the high-isolation mode
+     - 11.09, 58.62, -5.79 dB
+     - 10.49, 51.64, -10.29 dB
+     - 12.69, 56.43, -3.90 dB
+     - 8.29, 54.24, -11.80 dB
+   * - kick ring_ratio (larger of both modes)
+     - 1.6e-3
+     - 1.8e-3
+     - 1.4e-3
+     - 2.0e-3
+   * - worst S11, 58 to 62 GHz (stretch)
+     - -7.50 dB
+     - -7.84 dB
+     - -8.44 dB
+     - -7.43 dB
+   * - envelope rise / fall, default mode
+     - 32.5 / 25.9 ps
+     - 35.4 / 25.2 ps
+     - 40.5 / 26.4 ps
+     - 28.8 / 27.2 ps
+   * - envelope rise / fall, high-isolation mode
+     - 25.1 / 35.1 ps
+     - 27.2 / 25.7 ps
+     - 35.3 / 28.4 ps
+     - 22.9 / 34.4 ps
    * - wake
-     - 28.9 ns
-     - 29.0 ns
-     - 37.0 ns
-     - 26.0 ns
+     - 29.1 ns
+     - 29.2 ns
+     - 37.3 ns
+     - 26.1 ns
    * - Q1 current after start-up and dip
-     - 5.48 mA
-     - 6.77 mA
-     - 6.35 mA
-     - 5.65 mA
+     - 5.54 mA
+     - 6.86 mA
+     - 6.47 mA
+     - 5.69 mA
    * - power-down current
      - 0.008 uA
-     - 2.27 uA
+     - 2.88 uA
      - 0.003 uA
-     - 2.75 uA
+     - 3.43 uA
    * - detector difference, no mismatch
-     - 197 mV
-     - 201 mV
-     - 261 mV
-     - 123 mV
-   * - comparator decisions
-     - 1
-     - 1
-     - 1
-     - 1
-   * - detector quiescent
-     - 0.224 V
-     - 0.225 V
-     - 0.216 V
-     - 0.233 V
-   * - follower collector over base at DC
-     - 0.62 V
-     - 0.57 V
-     - 0.46 V
-     - 0.72 V
-   * - peak VCE of Q2 at -10 dBm
-     - 1.41 V
+     - 198 mV
+     - 208 mV
+     - 274 mV
+     - 121 mV
+   * - peak VCE of Q2, -10 dBm in the default mode
+     - 1.40 V
      - 1.36 V
      - 1.52 V
-     - 1.20 V
+     - 1.18 V
+   * - peak VCE of Q2, -13 dBm in the high-isolation mode
+     - 1.51 V
+     - 1.43 V
+     - 1.57 V
+     - 1.35 V
    * - peak VCE of the followers at -10 dBm
      - 1.44 V
      - 1.25 V
      - 1.27 V
      - 1.41 V
 
-The thinnest figure is K with 1 nH at the crossing of slow transistors with fast passives
-(1.05). The same run put Q2's peak VCE at -10 dBm at 1.39, 1.30, 1.11 and 1.46 V at the four
-corners, so the default mode's largest input stays -10 dBm.
+The kick's ring_ratio is now set by the high-isolation mode, whose kicked output is only 7 to
+13 uVpp early on, so the late window's 0.02 to 0.04 uVpp floor of the run gives about 2e-3;
+the default mode alone gives 4e-5 to 8e-5.
+
+The thinnest figure is K with 1 nH at the crossing of slow transistors with fast passives. Once
+the wire estimates followed the drawn runs (Q1's emitter at 4 um in place of 20 um), the stage
+gained about 1 dB there and the default mode's off state fell to K = 0.85 from 9.5 to 16 GHz
+with 1 nH on vdd (vddl's package alone leaves K at 4.5). We tried, at that crossing
+(``signoff sim sp``, extracted core):
+
+* Rdamp3 from 15 to 5 ohm (Rdamp3 40 um wide): K 1.04.
+* then Rdamp at Lc's top from 10 to 5 ohm: K 0.98, and to 15 ohm: K 1.01; it stays at 10 ohm.
+* for comparison only, lumped parts at the level above: a second 4 pF with 5 ohm on vdd_dump
+  gave 1.46, 10 pF with 5 ohm on the rail 1.68, and a damping branch on vb2 made it worse
+  (0.76). These would need another large MIM in the core and were not drawn.
+
+The design keeps Rdamp3 at 5 ohm, with K at 1.04 there and 1.46 to 3.07 at the corners.
+
+The vce bench at the corners, in the same crossings run, puts Q2's peak at -10 dBm in the default mode at
+1.38, 1.29, 1.10 and 1.46 V at typical, slow, slow_hot and fast, and at -13 dBm in the
+high-isolation mode at 1.48, 1.40, 1.24 and 1.53 V, and 1.57 V at the worst crossing. So the
+default mode's largest input stays -10 dBm and the high-isolation mode's is -13 dBm.
 
 Every row holds at every crossing, and no block stopped working there.
 
@@ -1062,7 +1084,8 @@ Design failures
        row D1).
    * - The default mode's least K with 1 nH on the supplies fell to 0.91 at fast once Q3 was in.
      - Q3's undamped 1 pF bypass resonates with the package and undid the damping at Lc's top.
-     - Cdump is damped by 4 pF in series with 15 ohm (review row D2); K is 1.59 there.
+     - Cdump is damped by 4 pF in series with 15 ohm, later 5 ohm (review row D2); K is 1.46
+       there with the drawn wire lengths.
    * - Isolation in the high-isolation mode 37.2 dB and off-state peak +5.0 dB at slow_hot.
      - The drop sink's mirror was in triode under a 20 um hv switch at 1.08 V, so the drop was
        0.157 V there.

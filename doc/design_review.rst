@@ -262,7 +262,7 @@ corner of the locked configuration in CI (``signoff run``).
      - Q3 dumps about half of Q1's 60 GHz current into Lc's top, which the collector sees
        through Lc.
      - minor
-     - Q3's collector on its own bypass (1 pF direct, and 4 pF in series with 15 ohm, see D2),
+     - Q3's collector on its own bypass (1 pF direct, and 4 pF in series with 5 ohm, see D2),
        which reaches the vdd rail through a wire estimate of its own, away from Lc's top.
      - sp bench (row iso_isolation) at every corner.
    * - D1
@@ -287,8 +287,10 @@ corner of the locked configuration in CI (``signoff run``).
        undamped bypass took the default mode's least K with 1 nH at fast from 1.45 to 0.91
        (sp bench, extracted core).
      - serious
-     - Q3's bypass is damped by 4 pF in series with 15 ohm, drawn beside Cdump. K with 1 nH at
-       fast is then 1.59.
+     - Q3's bypass is damped by 4 pF in series with a resistor, drawn beside Cdump: 15 ohm
+       gave K 1.59 with 1 nH at fast. Once the wire estimates followed the drawn runs, the
+       crossing of slow transistors with fast passives fell to 0.85, and the resistor went to
+       5 ohm (K 1.04 there, 1.46 at fast).
      - sp bench (stability_k and stability_b1 over both modes and every supply case) and kick
        bench (kick_ring, the larger of both modes), every corner.
    * - D3
