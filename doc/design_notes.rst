@@ -894,7 +894,22 @@ Planted faults
      - Row logic_bench (the no_restart case passes).
    * - base2_decap_on_vdd
      - Q2's base wire netlisted to vdd in place of vb2, the first design's arrangement.
-     - Row stability_k at every corner (K 0.60 to 0.84 with the package, CI run).
+     - Row iso_isolation at every corner (24 to 25 dB at typical, slow_hot and fast, scratch
+       ``signoff sim sp`` of the patched tree), because Q2's base misses the drop.
+   * - dump_damping_shorted
+     - The ground sheet under Rdamp3 drawn up to its upper pad, which shorts the resistor and
+       leaves Q3's 4 pF damping cap straight on gnd (layout and schematic).
+     - Row stability_k at every corner (K 0.86 at typical and 0.52 at fast with 1 nH,
+       scratch ``signoff sim sp`` of the patched tree).
+   * - steer_drop_sink_small
+     - The steer's drop sink MT2 drawn at 0.92 um in place of 9.2 um.
+     - Row iso_isolation at every corner (26.0 dB at typical and 24.6 dB at slow, scratch).
+
+base2_decap_on_vdd was first aimed at stability_k, which it failed with K 0.60 to 0.84 before
+Q3 and its damped bypass went in. Once Rdamp3 went to 5 ohm, the CI run of commit ce7e6b6 gave
+K 1.07 to 1.56 with the fault applied, so the fault no longer reached stability_k (that run
+ended SIGNOFF FAIL on it). The stability slip is now dump_damping_shorted, and
+base2_decap_on_vdd is held by the mode's isolation row, which it does fail.
 
 A switch drawn at l = 1 um, and C4 or C5 left out, were tried first as circuit faults and none
 of them missed a row at every corner (scratch), so they were not kept. Le typed as 80 pH was

@@ -5,25 +5,30 @@ IHP SG13G2. A cascode of two npn13G2 runs at a steady 6 mA while a switched-impe
 the common-base collector tunes the output tank (data high) or shorts it (data low), so the
 carrier is gated at up to 2.5 Gb/s with no step in the stage current. A PTAT reference with
 power-down biases the stage, and a detector pair, a comparator and a SystemVerilog sequencer
-give a production self-test on one CW tone.
+give a production self-test on one CW tone. With the iso pin high, the data also steers the
+stage current from Q2 into a dump device Q3, so the off state has no gain at any frequency and the
+isolation at 60 GHz exceeds 40 dB.
 
 ```
                  vdd 1.8 V                                   vddl 1.2 V
                     |
-                    Lc                          data, pd ----------+
+                    Lc                          data, pd, iso -----+
  rf_in --Lb--Cin-+  |                                              v
                  | coll ---Cout--- rf_out      lp60_selftest --> lp60_driver --gate----+
             Q1 (CE) |                          (test_en,          |                   |
-                 | Q2 (CB), base decoupled      data_test,        pd_l                |
+                 | Q2 (CB), Q3 (dump)           data_test,        pd_l                |
                  Le |                           pd_test)          |                   v
                    +--- lp60_switch_cell (C2, L2, M1 beside C4) <-------------------- +
                    |                                              v
                    +--Cc-- lp60_detector (main) ----- det ---> lp60_comparator --> cmp_out
              vdd --Cc----- lp60_detector (replica) -- rep --->  (25 mV offset)      to lp60_selftest
 
- lp60_core (drawn): the cascode, the switch cell, Cout and both detectors
+ lp60_core (drawn): the cascode with Q3 and the bypasses, the switch cell, Cout and both detectors
  lp60_bias: PTAT reference with a re-armed start-up, level shifter for pd_l, a temperature-flat
-            current, and Q1's mirror diode at Q1's own density -> vb1, det_base, det_sink, icmp
+            current, and Q1's mirror diode at Q1's own density -> vb1, det_base, det_sink, icmp,
+            ibias
+ lp60_steer (schematic): lifts Q3's base while iso is high and data low, drops Q2's base while
+            iso is high
 ```
 
 ## Results
