@@ -121,15 +121,19 @@ Operating conditions
      - 1.08 to 1.32 V
    * - Temperature
      - -40 to 85 C
-   * - RF input at 60 GHz
+   * - RF input at 60 GHz, default mode
      - -10 dBm at most
+   * - RF input at 60 GHz, high-isolation mode
+     - -13 dBm at most
    * - Source and load
      - 50 ohm
 
-At -10 dBm Q2's collector-emitter voltage peaks at 1.46 V at the fast corner and at 1.52 V at
-the worst crossing (slow transistors with fast passives), and the detector followers at 1.44 V,
-under the npn13G2's 1.6 V (vce bench, ``make crossings`` of commit 76cb018). A larger input
-takes Q2 past its rating.
+At -10 dBm in the default mode Q2's collector-emitter voltage peaks at 1.46 V at the fast corner
+and at 1.52 V at the worst crossing (slow transistors with fast passives), and the detector
+followers at 1.44 V, under the npn13G2's 1.6 V. In the high-isolation mode Q2's base sits up to
+0.25 V lower, which adds to its VCE, so the largest input is 3 dB lower: at -13 dBm Q2 peaks at
+1.53 V at fast and 1.57 V at that crossing (vce bench, crossings run of commit ce7e6b6, design
+notes). A larger input takes Q2 past its rating.
 
 The corners are typical (tt, 1.8 V, 1.2 V, 27 C), slow (ss, 1.71 V, 1.08 V, -40 C, passives
 and HBT wcs), slow_hot (as slow at 85 C) and fast (ff, 1.89 V, 1.32 V, 85 C, passives and HBT
@@ -138,14 +142,18 @@ bcs).
 Electrical characteristics
 --------------------------
 
-The limits are those of the specification, except the kick row, which is the project's own.
-Unless a row says otherwise, the figures come from the CI run of commit 177d113 (``bash
-.ci/run`` in a clean clone with an empty HOME, 24.5 minutes on 8 cores), which ended ``SIGNOFF
+The limits are those of the specification, except the kick row and the high-isolation mode's
+rows, which are the project's own. Every figure comes from the CI run of commit f1bb977 (``bash
+.ci/run`` in a clean clone with an empty HOME, 16.1 minutes on 8 cores), which ended ``SIGNOFF
 PASS`` for labpulse60 and lp60_core. Rows marked extracted simulate the drawn core after Magic
-extraction, with the bias, driver and comparator as schematics. The sp rows are the least (or
-for S11 the worst) over vdd and vddl each fed through 0, 0.1, 0.3 and 1 nH in series with
-0.2 ohm, in both data states. Mismatch rows give the mean less three sigma (detector
-difference) or the worst of 20 fixed-seed samples.
+extraction, with the bias, driver, steer driver and comparator as schematics (signoff labels
+every row "met on the schematic" for that reason). The sp rows are the least (or for S11 the
+worst) over vdd and vddl each fed through 0, 0.1, 0.3 and 1 nH in series with 0.2 ohm, in both
+data states, and K and B1 also over both modes. The ground is ideal in every bench. Mismatch
+rows give the mean less three sigma (detector difference) or the worst of 20 fixed-seed
+samples.
+
+Default mode (iso low):
 
 .. list-table::
    :header-rows: 1
@@ -160,80 +168,80 @@ difference) or the worst of 20 fixed-seed samples.
      - From
    * - On-state gain, S21 at 60 GHz
      - >= 6 dB
-     - 10.70
-     - 9.56
-     - 6.99
-     - 11.29
+     - 11.08
+     - 9.79
+     - 7.02
+     - 11.84
      - extracted, sp bench
    * - On/off isolation at 60 GHz
      - >= 20 dB
-     - 23.02
-     - 21.81
-     - 20.95
-     - 23.37
+     - 22.56
+     - 21.97
+     - 21.48
+     - 22.31
      - extracted, sp bench
-   * - Stability K, 1 to 110 GHz, both states (least)
+   * - Stability K, 1 to 110 GHz, both states and modes (least)
      - > 1
-     - 1.78
-     - 1.94
-     - 2.95
-     - 1.45
+     - 2.00
+     - 2.19
+     - 3.07
+     - 1.46
      - extracted, sp bench
-   * - Stability B1, 1 to 110 GHz, both states (least)
+   * - Stability B1, 1 to 110 GHz, both states and modes (least)
      - > 0
-     - 2.1e-5
-     - 2.5e-5
-     - 2.5e-5
-     - 1.7e-5
+     - 2.2e-5
+     - 2.7e-5
+     - 2.7e-5
+     - 1.8e-5
      - extracted, sp bench
-   * - Off-state ring after a kick, 5 to 6 ns over 1 to 2 ns (project's own row)
+   * - Off-state ring after a kick, 5 to 6 ns over 1 to 2 ns, larger of both modes (project's own row)
      - <= 0.01
-     - 4.1e-8
-     - 7.7e-8
-     - 8.7e-8
-     - 2.7e-8
+     - 1.9e-3
+     - 1.7e-3
+     - 2.1e-3
+     - 1.8e-3
      - extracted, kick bench
    * - S11, 58 to 62 GHz (stretch)
      - <= -7 dB
-     - -10.30
-     - -9.70
-     - -9.12
-     - -11.24
+     - -7.61
+     - -7.47
+     - -7.39
+     - -7.91
      - extracted, sp bench
    * - Envelope rise, 10 to 90%, 400 ps pulse
      - <= 120 ps
-     - 33.9
-     - 40.7
-     - 42.6
-     - 29.6
+     - 34.9
+     - 41.7
+     - 43.4
+     - 30.9
      - extracted, edge bench
    * - Envelope fall, 90 to 10%
      - <= 120 ps
-     - 27.3
-     - 31.9
-     - 35.5
-     - 26.8
+     - 25.1
+     - 29.8
+     - 33.3
+     - 24.5
      - extracted, edge bench
    * - Wake-up, Q1 current within 2% after pd falls
      - <= 50 ns
-     - 27.8
-     - 31.8
+     - 27.9
+     - 31.9
      - 29.9
-     - 26.7
+     - 26.9
      - transistors, wake bench
    * - Q1 current after the supply ramp
      - >= 3 mA
-     - 6.13
-     - 5.24
-     - 5.36
-     - 7.08
+     - 6.20
+     - 5.30
+     - 5.40
+     - 7.18
      - transistors, startup bench
    * - Detector difference at -15 dBm, mean - 3 sigma
      - >= 50 mV
-     - 174
-     - 139
-     - 77.3
-     - 205
+     - 178
+     - 141
+     - 73.4
+     - 210
      - transistors, det bench, 20 samples
    * - Comparator decisions, both states, every sample
      - 1
@@ -244,21 +252,21 @@ difference) or the worst of 20 fixed-seed samples.
      - transistors, det bench, 20 samples
    * - Detector quiescent, lowest
      - >= 0.15 V
-     - 0.202
+     - 0.207
+     - 0.200
+     - 0.184
      - 0.193
-     - 0.189
-     - 0.197
      - transistors, det bench, 20 samples
    * - Detector quiescent, highest
      - <= 0.30 V
-     - 0.255
-     - 0.239
      - 0.259
-     - 0.272
+     - 0.241
+     - 0.265
+     - 0.281
      - transistors, det bench, 20 samples
    * - On-state power, both rails
      - <= 25 mW
-     - 16.2
+     - 18.6
      -
      -
      -
@@ -268,14 +276,14 @@ difference) or the worst of 20 fixed-seed samples.
      -
      -
      -
-     - 2.75
+     - 3.43
      - transistors, pd bench (fast, 85 C only)
    * - Least on-bit gain of a 2.5 Gb/s burst
      - >= 6 dB
-     - 10.49
-     - 9.32
-     - 6.78
-     - 11.18
+     - 10.84
+     - 9.51
+     - 6.79
+     - 11.66
      - whole circuit, burst bench
    * - Self-test passes on one -20 dBm tone
      - 1
@@ -286,17 +294,17 @@ difference) or the worst of 20 fixed-seed samples.
      - whole circuit, selftest bench
    * - Model gain at a pulse's centre against the transistors
      - <= 1 dB
-     - 0.06
-     - 0.09
      - 0.08
-     - 0.02
+     - 0.11
+     - 0.09
+     - 0.04
      - model, model bench
    * - On/off ratio at bit centre, 2.5 Gb/s PRBS7 (stretch)
      - >= 18 dB
-     - 23.1
-     - 21.9
-     - 21.0
-     - 23.4
+     - 22.7
+     - 22.1
+     - 21.6
+     - 22.4
      - model, model bench
    * - Sequencer bench failures, reset unknowns
      - 0, 0
@@ -320,6 +328,89 @@ difference) or the worst of 20 fixed-seed samples.
      -
      - OpenROAD flow, flow bench
 
+High-isolation mode (iso high), rows of the project's own:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 9 9 9 9 24
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Slow_hot
+     - Fast
+     - From
+   * - On-state gain, S21 at 60 GHz
+     - >= 6 dB
+     - 10.85
+     - 9.55
+     - 6.71
+     - 11.62
+     - extracted, sp bench
+   * - On/off isolation at 60 GHz
+     - >= 40 dB
+     - 56.1
+     - 56.8
+     - 45.9
+     - 54.3
+     - extracted, sp bench
+   * - Off-state S21 peak, 1 to 110 GHz (as a magnitude, 1 is 0 dB)
+     - < 1
+     - 0.46
+     - 0.47
+     - 0.62
+     - 0.42
+     - extracted, sp bench
+   * - Envelope rise, 10 to 90%, 400 ps pulse
+     - <= 120 ps
+     - 38.7
+     - 32.2
+     - 33.5
+     - 42.3
+     - extracted, edge bench
+   * - Envelope fall, 90 to 10%
+     - <= 120 ps
+     - 38.1
+     - 42.0
+     - 43.4
+     - 25.0
+     - extracted, edge bench
+   * - On-state power, both rails
+     - <= 25 mW
+     - 18.9
+     -
+     -
+     -
+     - transistors, power bench (typical only)
+   * - Least on-bit gain of a 2.5 Gb/s burst
+     - >= 6 dB
+     - 10.54
+     - 9.24
+     - 6.41
+     - 11.37
+     - whole circuit, burst bench
+
+The macro is unconditionally stable (K above 1 and B1 above 0 from 1 to 110 GHz in both modes
+and both data states) with vdd and vddl each fed through 0 to 1 nH in series with 0.2 ohm, with
+an ideal ground. The thinnest case is the default mode's off state with 1 nH at the crossing of
+slow transistors with fast passives (K = 1.04, design notes). A ground shared by the RF ports
+and the macro has not been simulated yet and is listed as open.
+
+In the default mode the off state keeps its gain near 21 GHz: its largest S21 is 22.0 dB at
+21.0 GHz (typical), 21.4 dB at 20.5 GHz (slow), 19.9 dB at 20.5 GHz (slow_hot) and 22.5 dB at
+21.0 GHz (fast). In the high-isolation mode it is -6.8, -6.6, -4.1 and -7.6 dB, and the
+burst's least one over its largest zero is 35.6, 41.9, 37.3 and 35.7 dB (default mode 22.2,
+21.4, 20.7 and 22.6 dB). The first zero after a run of ones is the largest in the mode, because
+Q3 takes a few hundred picoseconds to carry all the current. The envelope model gives a PRBS7
+on/off ratio at bit centre of 57.7, 58.4, 46.5 and 55.7 dB in the mode (model bench).
+
+The steer driver's tail also runs in the default mode, to hold Q3's base under Q2's, so the
+default mode's on-state power includes about 2 mW of it. If the steer's bias were lost, Q3's base
+would rise to Q2's and the gain would fall by about 6 dB (hand estimate); the self-test's trip
+(see below) lies deeper than that at typical, slow and fast, so the self-test would not screen
+that fault there.
+
 The extracted core alone (its own configuration, signoff/lp60_core.toml) gives the same gain.
 
 Curves
@@ -327,8 +418,9 @@ Curves
 
 .. image:: lp60_sparameters.png
 
-S21 and S11 of the stage with the extracted core at typical in both data states, and S21 of
-the other corners, with vdd and vddl each fed through 1 nH and 0.2 ohm (``make datasheet``).
+S21 and S11 of the stage with the extracted core at typical in both data states, the off-state
+S21 of the high-isolation mode at typical (dotted), and S21 of the other corners, with vdd and
+vddl each fed through 1 nH and 0.2 ohm (``make datasheet`` of commit f1bb977).
 The dip near 3 GHz is the supply's resonance with the bypass at the top of Lc, which its
 10 ohm damps.
 
@@ -340,37 +432,41 @@ off-state S21 from 1 to 110 GHz over the four package inductances (sp bench, CI 
    :header-rows: 1
 
    * - Corner
-     - Off-state peak
-     - At
+     - Off-state peak, default mode
+     - Off-state peak, high-isolation mode
    * - typical
-     - 22.4 dB
-     - 21.0 GHz
+     - 22.0 dB at 21.0 GHz
+     - -6.8 dB at 21.0 GHz
    * - slow
-     - 21.8 dB
-     - 20.5 GHz
+     - 21.4 dB at 20.5 GHz
+     - -6.6 dB at 21.0 GHz
    * - slow_hot
-     - 20.4 dB
-     - 20.5 GHz
+     - 19.9 dB at 20.5 GHz
+     - -4.1 dB at 20.5 GHz
    * - fast
-     - 22.9 dB
-     - 21.5 GHz
+     - 22.5 dB at 21.0 GHz
+     - -7.6 dB at 21.5 GHz
 
-The stage stays unconditionally stable (K > 1 and B1 > 0 from 1 to 110 GHz in both states)
-with vdd and vddl each fed through any of 0, 0.1, 0.3 and 1 nH in series with 0.2 ohm, and a
-10 mV, 20 ps kick into the off state from 10 ohm behind 0.8 nH dies away with 1 nH on both
-supplies. Energy near 21 GHz at rf_in is still amplified while the carrier is off, so the
-source driving rf_in must be clean there.
+The stage stays unconditionally stable (K > 1 and B1 > 0 from 1 to 110 GHz in both states
+and both modes) with vdd and vddl each fed through any of 0, 0.1, 0.3 and 1 nH in series with
+0.2 ohm, and a 10 mV, 20 ps kick into the off state from 10 ohm behind 0.8 nH into a 50 ohm load
+dies away with 1 nH on both supplies in both modes. That kick closes no loop through the load,
+so it shows the source side only; K and B1 are the stability figures. In the default mode,
+energy near 21 GHz at rf_in is still amplified while the carrier is off, so the source driving
+rf_in must be clean there, or the high-isolation mode used.
 
 .. image:: lp60_burst.png
 
 Output envelope of the whole circuit at typical for the burst 1111111 000000 1 00 at 2.5 Gb/s
-and -25 dBm, after wake-up (burst bench, ``make datasheet``). From the data pin to half the
+and -25 dBm, after wake-up, first in the default mode and then, from 65 ns, in the
+high-isolation mode (burst bench, ``make datasheet`` of commit f1bb977). From the data pin to half the
 envelope takes 330 ps on a rising edge and 313 ps on a falling one, almost all of it in the
 driver.
 
 The Touchstone files of the stage with the extracted core at typical, both data states, with
 1 nH and 0.2 ohm on both supplies, are written by ``make datasheet`` to
-build/datasheet/lp60_rfstage_on.s2p and lp60_rfstage_off.s2p.
+build/datasheet/lp60_rfstage_on.s2p, lp60_rfstage_off.s2p and, for the high-isolation mode's
+off state, lp60_rfstage_off_iso.s2p.
 They include the lumped inductors and the bias, driver and comparator, as the sp bench does.
 
 Power-down and wake-up
@@ -378,13 +474,13 @@ Power-down and wake-up
 
 With pd high the driver pulls the reference's gate lines to the rails through the level
 shifter, and every mirror, the detectors and the comparator stop. Data is forced low and the
-comparator output is held low. The macro draws 2.75 uA from both rails at the fast corner and
-85 C (pd bench, with the sequencer as kit cells at transistor level). The driver's share is
+comparator output is held low. The macro draws 3.43 uA from both rails at the fast corner and
+85 C (pd bench of the CI run, with the sequencer as kit cells at transistor level). The driver's share is
 about 0.9 uA (scratch run of the driver alone).
 
 When pd falls the start-up branch kicks the reference. Q1's current reaches half its final
 value after 11 to 18 ns, overshoots by 5 to 9%, and settles within 2% after 27 to 32 ns over
-the corners and 26 to 37 ns over the crossings (``make crossings`` of commit 76cb018).
+the corners and 26 to 37 ns over the crossings (crossings run of commit ce7e6b6).
 The start-up branch re-arms if the reference collapses, and the startup bench shows the stage
 coming back after a 200 ns dip of vdd to 0.5 V at every corner.
 
@@ -448,12 +544,12 @@ The self-test screens gross faults, not the 6 dB gain limit:
 
 The trip gain is the stage gain at which the detector difference at -20 dBm equals the
 comparator's threshold. It follows from the model's detector curve and threshold at each corner
-(model bench of the CI run, whose trip figures ``make datasheet`` of commit 975fdfd repeats
-exactly). The threshold spread under mismatch comes
+(model bench of the CI run). The threshold spread under mismatch comes
 from 20 fixed-seed samples of the model bench's comparator run at each corner (scratch run of
 commit 3196637; one slow sample did not converge and is left out). The last two columns are
 that revision's and were not run again. The comparator has not changed since, and the trip
-under nominal at the nominal threshold moved by 0.2 dB at most (7.9, 8.6, 4.7 and 9.2 dB then).
+under nominal at the nominal threshold has moved by 0.6 dB at most (7.9, 8.6, 4.7 and 9.2 dB
+then).
 
 .. list-table::
    :header-rows: 1
@@ -466,31 +562,31 @@ under nominal at the nominal threshold moved by 0.2 dB at most (7.9, 8.6, 4.7 an
      - Threshold, mean +- 3 sigma
      - Trip under nominal over it
    * - typical
-     - 10.70 dB
+     - 11.09 dB
      - 27.0 mV
-     - 3.03 dB
-     - 7.7 dB
+     - 3.05 dB
+     - 8.0 dB
      - 21.5 to 33.4 mV
      - 6.8 to 9.0 dB
    * - slow
-     - 9.56 dB
+     - 9.80 dB
      - 19.7 mV
-     - 0.96 dB
-     - 8.6 dB
+     - 1.08 dB
+     - 8.7 dB
      - 14.0 to 26.1 mV
      - 7.1 to 10.3 dB
    * - slow_hot
-     - 6.99 dB
+     - 7.03 dB
      - 17.7 mV
-     - 2.23 dB
-     - 4.8 dB
+     - 2.47 dB
+     - 4.6 dB
      - 8.6 to 29.0 mV
      - 2.2 to 8.1 dB
    * - fast
-     - 11.28 dB
+     - 11.84 dB
      - 23.5 mV
-     - 2.30 dB
-     - 9.0 dB
+     - 2.31 dB
+     - 9.5 dB
      - 10.6 to 39.3 mV
      - 6.6 to 13.0 dB
 
@@ -507,12 +603,13 @@ model/lp60_envelope.va is a continuous-time Verilog-A model of the macro from it
 rf_out and the comparator output, compiled by OpenVAF (``make model``) and loaded in ngspice
 with ``pre_osdi build/model/lp60_envelope.osdi``. Its rf_in and rf_out carry the envelope: rf_in
 is the amplitude of the wave incident on the 50 ohm input (half the source EMF) and rf_out the
-amplitude on the 50 ohm load. Its pins are data, pd, data_test, pd_test, test_en, rf_in, rf_out,
-det, rep and cmp_out, with logic thresholds at half of vlogic.
+amplitude on the 50 ohm load. Its pins are data, pd, iso, data_test, pd_test, test_en, rf_in,
+rf_out, det, rep and cmp_out, with logic thresholds at half of vlogic.
 
 * The switch state s follows the selected data with the time constant tau_rise or tau_fall,
   and the reference state b follows pd with tau_wake (down with tau_sleep).
-* rf_out = b (g_off + (g_on - g_off) s) rf_in, with g_on and g_off the S21 at 60 GHz.
+* rf_out = b (g_off + (g_on - g_off) s) rf_in, with g_on and g_off the S21 at 60 GHz; g_off
+  is gain_off_iso_db's while iso is high and test_en low, gain_off_db's otherwise.
 * det - rep = b (det_quiescent - rep_quiescent) + det_scale VT ln I0(det_coupling Vc / VT),
   through a pole of tau_det, with Vc = coll_per_out rf_out the collector swing.
 * cmp_out rises to vlogic when det - rep passes cmp_offset, through a pole of tau_cmp, and is
@@ -534,40 +631,45 @@ with the transistors' own, which the fit never used. The defaults in the .va fil
      - Slow_hot
      - Fast
    * - gain_on_db (dB)
-     - 10.698
-     - 9.565
-     - 6.996
-     - 11.279
+     - 11.087
+     - 9.796
+     - 7.030
+     - 11.839
    * - gain_off_db (dB)
-     - -12.397
-     - -12.318
-     - -14.018
-     - -12.156
+     - -11.616
+     - -12.325
+     - -14.592
+     - -10.609
+   * - gain_off_iso_db (dB)
+     - -46.589
+     - -48.614
+     - -39.434
+     - -43.819
    * - tau_rise (ps)
-     - 14.72
-     - 17.87
-     - 18.61
-     - 12.72
+     - 15.37
+     - 18.24
+     - 19.01
+     - 13.38
    * - tau_fall (ps)
-     - 13.72
-     - 14.86
-     - 16.53
-     - 13.61
+     - 12.84
+     - 14.36
+     - 16.25
+     - 12.55
    * - tau_wake (ns)
-     - 7.106
-     - 8.125
-     - 7.642
-     - 6.832
+     - 7.141
+     - 8.163
+     - 7.641
+     - 6.876
    * - det_scale
-     - 1.215
-     - 1.122
-     - 0.979
-     - 1.271
+     - 1.194
+     - 1.185
+     - 1.195
+     - 1.265
    * - det_coupling
-     - 0.5717
-     - 0.6098
-     - 0.6410
-     - 0.5561
+     - 0.5769
+     - 0.5822
+     - 0.5574
+     - 0.5570
    * - coll_per_out
      - 2.072
      - 1.936
@@ -579,10 +681,10 @@ with the transistors' own, which the fit never used. The defaults in the .va fil
      - 0.2200
      - 0.2313
    * - tau_det (ns)
-     - 0.316
-     - 0.302
-     - 0.471
-     - 0.318
+     - 0.299
+     - 0.299
+     - 0.468
+     - 0.310
    * - cmp_offset (mV)
      - 27.04
      - 19.75
@@ -591,16 +693,17 @@ with the transistors' own, which the fit never used. The defaults in the .va fil
    * - tau_cmp (ns)
      - 2.645
      - 2.976
-     - 3.855
+     - 3.854
      - 2.641
    * - Model against transistors, gain at a pulse's centre (dB)
-     - 10.70 / 10.64
-     - 9.56 / 9.47
-     - 7.00 / 6.92
-     - 11.28 / 11.26
+     - 11.09 / 11.00
+     - 9.80 / 9.69
+     - 7.03 / 6.94
+     - 11.84 / 11.80
 
-All from the model bench of the CI run, and the same to every printed digit in ``make
-datasheet`` of commit 975fdfd. Set vlogic to the vddl of the
+All from the model bench of the CI run. The defaults in the .va file come from an earlier run of
+the model bench at typical on the same circuit and differ in the last digits. Set vlogic to the
+vddl of the
 corner. tau_sleep (1 ns) and cmp_width (2 mV) are not fitted.
 
 .. image:: lp60_detector.png

@@ -6,7 +6,9 @@ met on the way with its symptom, cause and fix. Figures name the run that made t
 called ``sim BENCH CORNER`` is ``signoff sim signoff/labpulse60.toml BENCH --corner CORNER`` of
 this revision, which simulates the extracted core, and ``sim --schematic`` the same bench on
 the core's schematic, which carries no wiring since the core was drawn. The CI run is the ``bash
-.ci/run`` of commit 177d113 in a clean clone with an empty HOME. A run called scratch was made
+.ci/run`` of commit 177d113 in a clean clone with an empty HOME. Figures of
+the high-isolation mode's revision name the CI run of commit f1bb977 where they come from it.
+A run called scratch was made
 by hand outside the benches and is not repeated in CI.
 
 Schematics
@@ -1114,64 +1116,64 @@ Design failures
 Run times
 ---------
 
-A run's CPU time is taken from its run folder, from its command file to the last write of its
-log, and every run is one thread. The CI run of commit 177d113 took 24.5 minutes (1,467 s) on
-8 cores, with up to eight runs side by side and three ngspice runs of other work sharing the
-machine for most of it. Its runs add up to 166.5 CPU-minutes:
+CPU time is the user plus system time of a process tree (``/usr/bin/time``), not the span of a
+run folder, which grows with the machine's load. The CI run of commit f1bb977 (``bash .ci/run``
+in a clean clone with an empty HOME, under ``/usr/bin/time -v``) took 16.1 minutes on 8 cores
+and 99.3 CPU-minutes (5,879 s user and 81 s system), install, build, pytest, both signoff
+configurations and every planted fault included, inside the budget of 120. ``make datasheet``
+ran beside it for part of that time. The CI run of ce7e6b6 before it, with the machine
+otherwise idle, took 13.5 minutes and 92.4 CPU-minutes.
+
+One ``signoff sim`` of each bench at typical, with this revision's decks (several run side by
+side on the 8-core machine):
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs
-     - CPU minutes
-     - Share
-   * - det (20 samples at four corners)
-     - 80
-     - 60.5
-     - 36%
+     - CPU at typical
+     - Notes
    * - selftest
-     - 4
-     - 47.3
-     - 28%
-   * - burst (with its post script)
-     - 4
-     - 18.7
-     - 11%
-   * - model
-     - 4
-     - 10.9
-     - 7%
-   * - power
-     - 1
-     - 4.1
-     - 2%
+     - 576 s
+     - whole circuit in d_cosim, default mode only
+   * - det
+     - 474 s
+     - 20 mismatch samples, about 24 s each
+   * - burst
+     - 204 s
+     - one run, a burst in each mode (72.2 ns)
    * - flow
-     - 1
-     - 3.3
-     - 2%
-   * - wake, startup, edge, sp, kick, pd, logic
-     - 25
-     - 13.6
-     - 8%
-   * - four planted faults of labpulse60
-     - 4 configurations
-     - 6.3
-     - 4%
-   * - lp60_core (DRC, LVS, extraction, core_gain, its fault)
-     - 1 configuration
-     - 1.7
-     - 1%
+     - 145 s
+     - no corners
+   * - model
+     - 121 s
+     - block runs, both modes, PRBS7 on the model
+   * - vce
+     - 111 s
+     - both modes; not in CI (no row)
+   * - power
+     - 91 s
+     - one run, ten data periods in each mode
+   * - logic
+     - 67 s
+     - no corners, eight cases
+   * - kick
+     - 32 s
+     - both modes
+   * - edge
+     - 28 s
+     - both modes
+   * - pd, wake, startup
+     - 22, 21, 18 s
+     -
+   * - sp
+     - 17 s
+     - 16 sweeps: four package cases, two modes, two states
 
-The same benches took 11.8 minutes a self-test run, 45 s a det sample, 4.7 minutes a burst
-and 2.7 minutes a model run, against about 23 s for one det sample and 2 minutes for one model
-run with the machine nearly idle (scratch ``sim det typical`` and ``sim model typical``), so
-the load of eight runs side by side roughly doubles the CPU time of a run. The whole signoff
-run is therefore still over the budget of 120 CPU-minutes on a loaded 8-core machine. The
-revision before summed to about 420 CPU-minutes on a shared machine and about 180 on a quiet
-one.
+Four corners of these, the six faults of labpulse60 (106 s of wall time in the CI run) and
+lp60_core's configuration make up the signoff part of the CI run.
 
-The cuts, each measured before it was kept:
+The cuts of the previous revision, each measured before it was kept:
 
 * det: 5.3 ns in place of 9.5 ns (0.3 ns quiescent, 1.5 ns off, 3.5 ns on), and fixed
   trapezoidal steps of 12 a carrier period in place of gear under the truncation-error
@@ -1184,45 +1186,10 @@ The cuts, each measured before it was kept:
   steps.
 * burst: the tone starts at 55 ns, a nanosecond ahead of the first bit, in place of 52 ns.
 
-``signoff run -j 2 signoff/labpulse60.toml`` of the same commit, in the CI run's clone with no
-other work on the machine, ended ``SIGNOFF PASS`` after 3,568 s (59.5 minutes) and summed to
-122.1 CPU-minutes, and with lp60_core's 1.7 from the CI run (not run again on two cores) to
-123.8:
+``signoff run -j 2 signoff/labpulse60.toml`` of commit 177d113 ended ``SIGNOFF PASS`` after
+59.5 minutes, with 122.1 CPU-minutes by run-folder spans. That figure measured spans, not CPU
+time, and is kept here only as the record of that run; the budget row it stood in is gone.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - CPU minutes
-   * - selftest
-     - 4
-     - 42.5
-   * - det
-     - 80
-     - 36.6
-   * - burst (with its post script)
-     - 4
-     - 13.9
-   * - model
-     - 4
-     - 8.5
-   * - flow
-     - 1
-     - 2.8
-   * - four planted faults
-     - 4 configurations
-     - 9.0
-   * - power, edge, wake, logic, kick, startup, sp, pd
-     - 23
-     - 8.9
-
-On two cores a det sample takes 27 s and a self-test run 10.6 minutes. The whole run therefore
-fits a two-core machine's 120 minutes with room for the build and the core's configuration, but
-its CPU sum is still 3.8 minutes over the budget of 120, and it stands in signoff/pending.
-The self-test is now the largest share. Its sequence cannot shorten without cutting the 50 ns
-that SETTLE and WAKE allow the stage to wake, so the next lever is its step control
-(trtol = 15 took 10% less at typical and passed, scratch) once it is shown at every corner.
-
-The vce bench is not in CI (no row uses it) and takes about 50 s a corner. ``make crossings``
-took about 10 minutes and ``make datasheet`` about 12 minutes on 8 cores.
+The vce bench is not in CI (no row uses it). ``make crossings`` took 4.3 minutes of wall time
+and 19.2 CPU-minutes with this revision's benches, and ``make datasheet`` about 13 minutes beside
+the CI run.

@@ -106,6 +106,7 @@ def sparameter_plot(stages):
                   arrowprops={"arrowstyle": "-", "color": "grey", "linewidth": 0.8})
 
     axes.set_xlim(0, 110)
+    axes.set_ylim(-80, 30)
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("S-parameter (dB)")
     axes.grid(True, linewidth=0.4, alpha=0.6)

@@ -33,53 +33,63 @@ isolation at 60 GHz exceeds 40 dB.
 
 ## Results
 
-The RF core (cascode, switch cell, Cout, the detector pair, Q2's base feed and decap and the
-bypass at the top of Lc) is drawn, and every bench in `signoff/labpulse60.toml` simulates its
-extracted layout, with the bias, driver and comparator as schematics and the inductors and
-wire-inductance estimates as lumped models outside the core. The sp bench feeds vdd and vddl
-each through 0, 0.1, 0.3 and 1 nH in series with 0.2 ohm, and its rows are the least (S11 the
-worst) over those cases and both data states. The datasheet,
-[doc/datasheet.rst](doc/datasheet.rst), gives every row at the four corners with the run that
-made it, the off-state peak, the self-test's trip gain at each corner, and the envelope model's
-parameters.
+The RF core (cascode with the dump device Q3, switch cell, Cout, the detector pair, Q2's base
+feed and decap, and the damped bypasses at the top of Lc and on Q3's collector) is drawn, and
+every bench in `signoff/labpulse60.toml` simulates its extracted layout, with the bias, driver,
+steer driver and comparator as schematics and the inductors and wire-inductance estimates
+(which follow the drawn runs) as lumped models outside the core. The sp bench feeds vdd and
+vddl each through 0, 0.1, 0.3 and 1 nH in series with 0.2 ohm, in both data states and both
+modes. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at the four
+corners with the run that made it, the off-state peaks, the self-test's trip gain at each
+corner, and the envelope model's parameters.
 
 | Row | Limit | Typical | Slow | Slow_hot | Fast | From |
 |---|---|---|---|---|---|---|
-| gain, on-state S21 at 60 GHz | >= 6 dB | 10.70 | 9.56 | 6.99 | 11.29 | extracted core |
-| isolation at 60 GHz | >= 20 dB | 23.02 | 21.81 | 20.95 | 23.37 | extracted core |
-| stability_k, least K with 0 to 1 nH on the supplies | > 1 | 1.78 | 1.94 | 2.95 | 1.45 | extracted core |
-| kick_ring (the project's own), off state after a kick | <= 0.01 | 4.1e-8 | 7.7e-8 | 8.7e-8 | 2.7e-8 | extracted core |
-| envelope rise / fall, 10 to 90% | <= 120 ps | 33.9 / 27.3 | 40.7 / 31.9 | 42.6 / 35.5 | 29.6 / 26.8 | extracted core |
-| wake, Ic within 2% after the pd pin falls | <= 50 ns | 27.8 | 31.8 | 29.9 | 26.7 | transistors |
-| detector_difference, mean - 3 sigma of 20 samples | >= 50 mV | 174 | 139 | 77.3 | 205 | transistors, real stage |
-| main, least on-bit gain of a 2.5 Gb/s burst | >= 6 dB | 10.49 | 9.32 | 6.78 | 11.18 | whole circuit |
+| gain, on-state S21 at 60 GHz | >= 6 dB | 11.08 | 9.79 | 7.02 | 11.84 | extracted core |
+| isolation at 60 GHz | >= 20 dB | 22.56 | 21.97 | 21.48 | 22.31 | extracted core |
+| stability_k, least K with 0 to 1 nH on the supplies, both modes | > 1 | 2.00 | 2.19 | 3.07 | 1.46 | extracted core |
+| kick_ring (the project's own), off state after a kick, both modes | <= 0.01 | 1.9e-3 | 1.7e-3 | 2.1e-3 | 1.8e-3 | extracted core |
+| envelope rise / fall, 10 to 90% | <= 120 ps | 34.9 / 25.1 | 41.7 / 29.8 | 43.4 / 33.3 | 30.9 / 24.5 | extracted core |
+| wake, Ic within 2% after the pd pin falls | <= 50 ns | 27.9 | 31.9 | 29.9 | 26.9 | transistors |
+| detector_difference, mean - 3 sigma of 20 samples | >= 50 mV | 178 | 141 | 73.4 | 210 | transistors, real stage |
+| main, least on-bit gain of a 2.5 Gb/s burst | >= 6 dB | 10.84 | 9.51 | 6.79 | 11.66 | whole circuit |
 | selftest, pass on one -20 dBm CW tone from power-down | 1 | 1 | 1 | 1 | 1 | whole circuit |
-| model_agreement, model against transistors | <= 1 dB | 0.06 | 0.09 | 0.08 | 0.02 | model |
-| model_bit_ratio, 2.5 Gb/s PRBS7 (stretch) | >= 18 dB | 23.1 | 21.9 | 21.0 | 23.4 | model |
+| power_on, both rails | <= 25 mW | 18.6 | | | | transistors |
+| model_agreement, model against transistors | <= 1 dB | 0.08 | 0.11 | 0.09 | 0.04 | model |
+| model_bit_ratio, 2.5 Gb/s PRBS7 (stretch) | >= 18 dB | 22.7 | 22.1 | 21.6 | 22.4 | model |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | model and RTL |
 | flow violations, setup and hold slack | 0, >= 0 ns | 0, 0.88, 0.11 | | | | OpenROAD flow |
 
-Every figure in the table comes from the CI run of commit 177d113 (`bash .ci/run` in a clean
-clone with an empty HOME, 24.5 minutes on 8 cores). It ended `SIGNOFF PASS` for labpulse60 (24
-of 24 rows) and for lp60_core, with the five planted faults caught (a Q1 emitter strap drawn
-short, the switch cell's DC block drawn with a tenth of its side, Q1's emitter inductor
-netlisted in nH, Q2's base wire netlisted to vdd as in the first design, and the self-test's
-WAKE sample dropped). The datasheet has the other rows (B1, input match, start-up, power,
-power-down current, detector quiescent levels, comparator decisions).
+The high-isolation mode (iso high) is held by rows of the project's own:
 
-The first signed-off design was stable only with an ideal supply: with 0.1 nH on vdd its off
-state fell to K = -0.28 and it oscillated near 22 GHz behind a reactive source. Q2's base now
-has its own decap to gnd with a 1 kohm feed from vdd, and the top of Lc a damped bypass in the
-core. The default mode keeps its off-state gain of 20 to 23 dB near 21 GHz, which the sp bench
-prints and the datasheet states.
+| Row | Limit | Typical | Slow | Slow_hot | Fast | From |
+|---|---|---|---|---|---|---|
+| iso_gain, on-state S21 at 60 GHz | >= 6 dB | 10.85 | 9.55 | 6.71 | 11.62 | extracted core |
+| iso_isolation at 60 GHz | >= 40 dB | 56.1 | 56.8 | 45.9 | 54.3 | extracted core |
+| iso_off_peak, largest off-state \|S21\|, 1 to 110 GHz | < 1 | 0.46 | 0.47 | 0.62 | 0.42 | extracted core |
+| iso_rise / iso_fall, 10 to 90% | <= 120 ps | 38.7 / 38.1 | 32.2 / 42.0 | 33.5 / 43.4 | 42.3 / 25.0 | extracted core |
+| iso_power, both rails | <= 25 mW | 18.9 | | | | transistors |
+| iso_burst, least on-bit gain of a 2.5 Gb/s burst | >= 6 dB | 10.54 | 9.24 | 6.41 | 11.37 | whole circuit |
 
-Every row of the specification is built and met. `signoff/pending` lists the high-isolation
-mode (pin iso, the dump device Q3 and the steer driver lp60_steer, with its rows, its layout
-and its model pin), which goes beyond the specification and is not built yet. The whole signoff
-run sums to 123.8 CPU-minutes on two cores (`signoff run -j 2`, 59.5 minutes) and 166.5 in the
-CI run above with eight runs side by side, over the budget of 120, so that item stands in the
-pending list too (see the design notes, Run times). The crossings of the specification's ranges are run once by `make
-crossings`, outside CI, and every row held there.
+Every figure in the tables comes from the CI run of commit f1bb977 (`bash .ci/run` in a clean
+clone with an empty HOME, 16.1 minutes on 8 cores, 99.3 CPU-minutes of user plus system time
+with the install and pytest). It ended `SIGNOFF PASS` for labpulse60 (31 of 31 rows) and for
+lp60_core, with the seven planted faults caught (a Q1 emitter strap drawn short, the switch
+cell's DC block drawn with a tenth of its side, Q1's emitter inductor netlisted in nH, Q2's base
+wire netlisted to vdd as in the first design, Q3's damping resistor shorted by its ground sheet,
+the steer driver's drop sink drawn at a tenth of its width, and the self-test's WAKE sample
+dropped). The datasheet has the other rows.
+
+The default mode keeps its off-state gain of 20 to 22 dB near 21 GHz, which the sp bench prints
+and the datasheet states; the high-isolation mode has none (at most -4.1 dB). The mode's largest
+input is -13 dBm, 3 dB under the default mode's, because the drop on Q2's base adds to its VCE.
+The crossings of the specification's ranges are run once by `make crossings`, outside CI, and
+every row held there (design notes, Crossings).
+
+Every row of the specification and of the high-isolation mode is built and met.
+`signoff/pending` lists what is not built yet: the bias, driver and comparator layouts (the
+lock holds a limits file for each, with no configuration yet), the steer driver drawn inside the
+core, and a ground return shared by the RF ports and the macro in the stability benches.
 
 ## Set-up and use
 
