@@ -76,11 +76,11 @@ signoff-run:
 
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_LEAVES := $(addprefix build/netlist/,lp60_cascode.spice lp60_switch_cell.spice lp60_detector.spice)
+CORE_LEAVES := $(addprefix build/netlist/,lp60_cascode.spice lp60_switch_cell.spice lp60_detector.spice lp60_steer.spice)
 
 layout: build/gds/lp60_core.gds build/netlist/lp60_core.spice
 
-build/gds/lp60_core.gds: layout/lp60_core.tcl layout/npn13g2.py layout/extblock.py
+build/gds/lp60_core.gds: layout/lp60_core.tcl layout/lp60_steer.tcl layout/npn13g2.py layout/extblock.py
 	@mkdir -p build/gds
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/lp60_core.tcl > build/gds/lp60_core.log 2>&1 \
 	    || { tail -20 build/gds/lp60_core.log; exit 1; }

@@ -5,7 +5,6 @@ labpulse60 RF stage S-parameters, both data states and both modes, supplies thro
 .include build/netlist/lp60_bias.spice
 .include build/netlist/lp60_driver.spice
 .include build/netlist/lp60_comparator.spice
-.include build/netlist/lp60_steer.spice
 .param state=1 mode=0 package=0
 
 * SUPPLIES THROUGH THE PACKAGE

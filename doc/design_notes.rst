@@ -852,9 +852,26 @@ Q3 sits above the gap between Q1 and Q2, its emitter on the mid strap by a 7.7 u
 and Cdump sits on top of Q3 with its plate tied to the gnd line by seven Metal4 ties. Cdamp3
 (51.6 um square) did not fit beside Cdump and takes a column left of the old core, with Rdamp3
 below it on five via stacks and a Metal2 sheet to the frame; a 10 um wide, 24 um long
-TopMetal1 run joins its plate to Cdump's. The area above the input cap, left of Cdump, is left
-free for the steer driver, which is not drawn yet (it is simulated from its schematic). The
-bias-line pins stay on the old left edge, about 56 um inside the new frame.
+TopMetal1 run joins its plate to Cdump's. The bias-line pins stay on the old left edge, about
+56 um inside the new frame.
+
+The steer driver is drawn as a cell of its own (layout/lp60_steer.tcl, 45.1 by 31.3 um) and
+placed above the input cap, under Cdump's plate, which is its gnd, so the core keeps its size.
+Under the plate it uses Metal1 to Metal4 only, and CC, the one part left of Cdump, keeps its
+TopMetal1 clear of Cdamp3's run. RL sits in the gap left of Q3 with its output pad level with
+Q3's base bar, so the base3 run is 3.7 um and has no estimate. MA/MB and QA/QB are drawn alike,
+side by side, and the mirror row (MT2, MT3, MD, MKA, MT, MKB) shares one orientation with MT on
+the pair's axis. vb2 reaches the steer's drop sink by a 50 um Metal4 run down the left strip;
+it carries DC only and its capacitance is extracted. The steer's gate pin and the switch
+cell's are separate pieces joined by the stage, which both configurations declare
+(``joined = ["gate"]``). LVS matches 60 devices.
+
+With the steer extracted the sp bench at typical gives gain 11.01 dB (11.08 with the schematic
+steer), isolation 22.58 dB, K 1.98, the mode's gain 10.77 dB and isolation 56.4 dB, and S11
+-7.37 dB (-7.61); the power bench 18.68 and 18.95 mW (``signoff sim`` at typical, each bench
+once). The drop in gain and match comes from the steer's wiring beside the input cap. A first
+placement gave 10.91 dB and -7.10 dB, with RC's vdd run along the input cap's edge, CC's plate
+0.7 um from the input cap's and the vb2 run 1 um from it; they were moved away.
 
 The wire estimates at the level above follow the drawn runs, centre to centre, rounded up: Q1's
 emitter to gnd 3.9 um (estimate 4 um), Q2's base to its decap 3.5 um (4 um), the collector to
@@ -863,8 +880,8 @@ vdd rail would meet it 33.8 um (34 um). The first layout's estimates of 20, 10 a
 upper bounds. With the drawn lengths the default mode gains 0.1 to 0.5 dB, the least isolation
 rises from 20.94 to 21.48 dB at slow_hot, the least K with 1 nH at fast falls from 1.59 to 1.28,
 and the stretch S11 reads -7.4 to -7.9 dB against -9.4 to -11.5 dB (``signoff sim sp`` at the
-four corners before and after the change). vdd_dump to the rail (20 um) and the steer to Q3's
-base (20 um) are not drawn and keep estimates. The extracted core holds 300 fF of wiring
+four corners before and after the change). vdd_dump to the rail (20 um) is not drawn and
+keeps its estimate. The extracted core holds 300 fF of wiring
 capacitance (pex of the core after Cdamp3 was drawn). mid, det_vdet and rep_vdet are probe pins
 for the benches only.
 
@@ -904,8 +921,10 @@ Planted faults
      - Row stability_k at every corner (K 0.86 at typical and 0.52 at fast with 1 nH,
        scratch ``signoff sim sp`` of the patched tree).
    * - steer_drop_sink_small
-     - The steer's drop sink MT2 drawn at 0.92 um in place of 9.2 um.
-     - Row iso_isolation at every corner (26.0 dB at typical and 24.6 dB at slow, scratch).
+     - The steer's drop sink MT2 drawn at 0.92 um in place of 9.2 um (layout and schematic, so
+       LVS matches).
+     - Row iso_isolation at every corner (24.8 to 25.8 dB, scratch run of the patched tree with
+       the steer drawn).
 
 base2_decap_on_vdd was first aimed at stability_k, which it failed with K 0.60 to 0.84 before
 Q3 and its damped bypass went in. Once Rdamp3 went to 5 ohm, the CI run of commit ce7e6b6 gave
@@ -1112,6 +1131,20 @@ Design failures
        cascode's emitter up to 1.16 V.
      - The steer takes gate_b, the input of the driver's last stage, and bleeds 20 uA into each
        cascode's emitter.
+   * - The steer's layout script changed the core's cap and resistor sizes.
+     - Its sizes used the core's variable names (cc_size, rc_w, ms_w) at the same level.
+     - The core sources the steer script inside a procedure, which returns the port positions.
+   * - DRC npnG2.d, npnG2.e, npnG2.d1 and Cnt.g2 in the steer.
+     - MA/MB's diffusion, contacts and gate poly sat inside or too near QA/QB's ring and marker.
+     - MA/MB moved up, 0.05 um clear of the 0.9 um rule.
+   * - DRC M2.d and M1.b in the steer.
+     - A lone via pad on QA's collector under the minimum area, and notches between via-stack
+       pads and nearby Metal1 at the logic's input drops and QB's vdd tap.
+     - The pad enlarged, the stacks moved 0.75 um off the gate columns and the tap lowered.
+   * - Gain 10.91 dB and S11 -7.10 dB at typical with the first placement of the steer.
+     - RC's vdd run along the input cap's edge, CC's plate 0.7 um from the input cap's and the
+       vb2 run 1 um from it loaded rf and Q1's base.
+     - RC's vdd re-routed, CC moved up 0.7 um and the vb2 run moved to 2 um: 11.01 dB, -7.37 dB.
 
 Run times
 ---------

@@ -212,6 +212,11 @@ proc mos_wiring {cx cy w l nf} {
     return [list $gate_y $drain_y $source_y]
 }
 
+# STEER DRIVER CELL
+# Its script runs inside a procedure, so that its sizes stay apart from the core's.
+proc steer_driver {} { source layout/lp60_steer.tcl }
+set steer_ports [steer_driver]
+
 # RF STAGE
 set cdec_plate [cap_plate $cdec_size]
 set cin_plate [cap_plate $cin_size]
@@ -316,8 +321,8 @@ foreach x [list [expr {$cdec_left + 2.0}] [expr {$q2_right - 2.0}]] {
 
 # DUMP DEVICE
 # Q3 sits above the gap between Q1 and Q2, its last emitter over the mid strap, and faces
-# its collector away from coll. Cdump lies on top of it. The space above the input cap, left of
-# Cdump, stays free for the steer driver.
+# its collector away from coll. Cdump lies on top of it. The steer driver fills the space
+# above the input cap and under Cdump's plate, with RL in the notch left of Q3.
 set span3 [npn_span $q3_nx]
 set q3x [expr {$xm - $span3}]
 set q3y [expr {$q1y + 3.78 + 0.6 + 3.33}]
@@ -329,6 +334,12 @@ rect m2 [expr {$xm - 0.4}] [expr {$q1y - 0.4}] [expr {$xm + 0.4}] $q3y
 # base3: base bar out to the left
 rect m1 [expr {$q3x - 2.0}] [expr {$q3y - 1.29}] [expr {$q3x - 0.9}] [expr {$q3y - 0.99}]
 pin base3 m1 [expr {$q3x - 2.0}] [expr {$q3y - 1.29}] [expr {$q3x - 1.4}] [expr {$q3y - 0.99}]
+
+# Steer driver, its output pad level with the base bar and overlapping its end by 0.1 um
+lassign [dict get $steer_ports base3] layer x1 y1 x2 y2
+set steer_x [expr {$q3x - 2.0 - $x2 + 0.1}]
+set steer_y [expr {$q3y - 1.14 - ($y1 + $y2) / 2.0}]
+place lp60_steer $steer_x $steer_y
 
 # coll3: collector bar up to a pin just below vdd_dump on Cdump's top plate
 set coll3_x [expr {$q3x + $span3 / 2.0}]
@@ -690,8 +701,8 @@ pin lc_top m6 [expr {$col_cx - 0.85}] [expr {$cbypass_y - 0.85}] [expr {$col_cx 
 # DUMP BYPASS, DAMPED
 # There is no room for the damping cap beside Cdump inside the core, so it stands in a column
 # left of the core's frame, level with Cdump, and its top plate reaches Cdump's on TopMetal1
-# only, across the space kept for the steer driver. Its resistor sits below it, grounded
-# to the frame underneath.
+# only, over the steer driver, which keeps its own TopMetal1 clear of the run. Its resistor
+# sits below it, grounded to the frame underneath.
 set core_left [expr {min(min($cin_left, $r1x - $r1_hw), $replica_x0) - 3.5}]
 set cdamp3_plate [cap_plate $cdamp3_size]
 set cdamp3_right [expr {$core_left - 1.0}]
@@ -755,6 +766,28 @@ foreach {name y} [list vdd $vdd_y det_base $base_y det_sink $sink_y] {
 }
 rect m3 [expr {$core_left + 0.2}] $gnd_y $lines_right [expr {$gnd_y + 0.8}]
 stack [expr {$core_left + 0.5}] [expr {$gnd_y + 0.4}] 1 3
+
+# STEER DRIVER ROUTES
+# Its gnd is Cdump's plate overhead. vdd rises on Metal4 to the vdd line. vb2 runs on Metal4
+# down the core's left strip, 2 um from the input cap's plate, to the feed resistor's stack.
+lassign [dict get $steer_ports vdd] layer x1 y1 x2 y2
+set trunk_x [expr {$steer_x + ($x1 + $x2) / 2.0}]
+rect m4 [expr {$steer_x + $x1}] [expr {$steer_y + $y1}] [expr {$steer_x + $x2}] [expr {$vdd_y + 0.7}]
+via 3 $trunk_x [expr {$vdd_y + 0.4}]
+
+lassign [dict get $steer_ports vb2] layer x1 y1 x2 y2
+set vb2_x [expr {$core_left + 1.35}]
+rect m4 [expr {$vb2_x - 0.25}] [expr {$steer_y + $y1}] [expr {$steer_x + $x2}] [expr {$steer_y + $y2}]
+rect m4 [expr {$vb2_x - 0.25}] [expr {$feed_y - 0.3}] [expr {$vb2_x + 0.25}] [expr {$steer_y + $y2}]
+rect m4 [expr {$vb2_x - 0.25}] [expr {$feed_y - 0.3}] $rfeed_x [expr {$feed_y + 0.3}]
+
+# Inputs out to pins on the core's left strip, beside the bias lines' pins. This gate pin and
+# the switch cell's are joined by the level above.
+foreach name {iso_l gate_b gate vddl ibias pd_l} {
+    lassign [dict get $steer_ports $name] layer x1 y1 x2 y2
+    rect m3 [expr {$core_left + 1.6}] [expr {$steer_y + $y1}] [expr {$steer_x + $x2}] [expr {$steer_y + $y2}]
+    pin $name m3 [expr {$core_left + 1.6}] [expr {$steer_y + $y1}] [expr {$core_left + 2.6}] [expr {$steer_y + $y2}]
+}
 
 gds write $out_dir/lp60_core.gds
 quit -noprompt

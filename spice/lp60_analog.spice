@@ -11,11 +11,9 @@ xdriver data pd iso data_test pd_test test_en gate gate_b pd_l iso_l vddl gnd lp
 * BIAS
 xbias pd_l vb1 det_base det_sink icmp ibias vdd vddl gnd lp60_bias
 
-* STEER DRIVER OF THE HIGH-ISOLATION MODE
-xsteer gate gate_b iso_l pd_l ibias vb2 steer vdd vddl gnd lp60_steer
-
 * RF PATH
-xstage rf_in rf_out gate vb1 det_base det_sink det rep vb2 steer vdd gnd lp60_rfstage
+* The steer driver of the high-isolation mode is drawn inside the core.
+xstage rf_in rf_out gate gate_b iso_l pd_l ibias vb1 det_base det_sink det rep vb2 vdd vddl gnd lp60_rfstage
 
 * SELF-TEST COMPARATOR
 xcomparator det rep icmp pd_l cmp_out vddl gnd lp60_comparator

@@ -1,7 +1,7 @@
-.subckt lp60_rfstage rf_in rf_out gate vb1 det_base det_sink det rep vb2 steer vdd gnd
-* mid, det_vdet and rep_vdet are probe pins of the core, for the benches only.
-xcore rf emit coll cell la lb gate vb1 base2 vb2 det_base det_sink det rep rf_out vdd gnd mid det_vdet rep_vdet lc_top
-+ base3 coll3 vdd_dump lp60_core
+.subckt lp60_rfstage rf_in rf_out gate gate_b iso_l pd_l ibias vb1 det_base det_sink det rep vb2 vdd vddl gnd
+* mid, det_vdet, rep_vdet and base3 are probe pins of the core, for the benches only.
+xcore rf emit coll cell la lb gate gate_b iso_l pd_l ibias vb1 base2 vb2 det_base det_sink det rep rf_out
++ vdd vddl gnd mid det_vdet rep_vdet lc_top base3 coll3 vdd_dump lp60_core
 
 * LUMPED INDUCTORS
 xlb rf_in rf lp60_inductor l=140p
@@ -17,6 +17,5 @@ xwire_cell coll cell lp60_wire len=4        ; collector to switch cell, 4 um, 2 
 xwire_lc_top lc_top vdd lp60_wire len=34    ; Lc top and its bypass to the vdd rail, 34 um, 17 pH
 xwire_coll3 coll3 vdd_dump lp60_wire len=4  ; Q3 collector to its bypass, 4 um, 2 pH
 xwire_dump vdd_dump vdd lp60_wire len=20    ; Q3's bypass to the vdd rail, 20 um, 10 pH
-xwire_base3 steer base3 lp60_wire len=20    ; steer output to Q3 base, 20 um, 10 pH
 
 .ends lp60_rfstage

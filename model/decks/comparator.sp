@@ -14,9 +14,8 @@ vsupl vddl 0 {vddl}
 * The detector pair runs on its own nets so that the comparator's inputs can be driven.
 xdriver 0 0 0 0 0 0 gate gate_b pd_l iso_l vddl 0 lp60_driver
 xbias pd_l vb1 det_base det_sink icmp ibias vdd vddl 0 lp60_bias
-xsteer gate gate_b iso_l pd_l ibias vb2 steer vdd vddl 0 lp60_steer
 rsource rf_in 0 50
-xstage rf_in rf_out gate vb1 det_base det_sink det_stage rep_stage vb2 steer vdd 0 lp60_rfstage
+xstage rf_in rf_out gate gate_b iso_l pd_l ibias vb1 det_base det_sink det_stage rep_stage vb2 vdd vddl 0 lp60_rfstage
 rload rf_out 0 50
 
 * COMPARATOR INPUTS ON THE DETECTOR'S QUIESCENT LEVEL

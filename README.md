@@ -23,20 +23,21 @@ isolation at 60 GHz exceeds 40 dB.
                    +--Cc-- lp60_detector (main) ----- det ---> lp60_comparator --> cmp_out
              vdd --Cc----- lp60_detector (replica) -- rep --->  (25 mV offset)      to lp60_selftest
 
- lp60_core (drawn): the cascode with Q3 and the bypasses, the switch cell, Cout and both detectors
+ lp60_core (drawn): the cascode with Q3 and the bypasses, the steer driver, the switch cell, Cout
+            and both detectors
  lp60_bias: PTAT reference with a re-armed start-up, level shifter for pd_l, a temperature-flat
             current, and Q1's mirror diode at Q1's own density -> vb1, det_base, det_sink, icmp,
             ibias
- lp60_steer (schematic): lifts Q3's base while iso is high and data low, drops Q2's base while
-            iso is high
+ lp60_steer (drawn in lp60_core): lifts Q3's base while iso is high and data low, drops Q2's
+            base while iso is high
 ```
 
 ## Results
 
-The RF core (cascode with the dump device Q3, switch cell, Cout, the detector pair, Q2's base
-feed and decap, and the damped bypasses at the top of Lc and on Q3's collector) is drawn, and
-every bench in `signoff/labpulse60.toml` simulates its extracted layout, with the bias, driver,
-steer driver and comparator as schematics and the inductors and wire-inductance estimates
+The RF core (cascode with the dump device Q3 and its steer driver, switch cell, Cout, the
+detector pair, Q2's base feed and decap, and the damped bypasses at the top of Lc and on Q3's
+collector) is drawn, and every bench in `signoff/labpulse60.toml` simulates its extracted
+layout, with the bias, driver and comparator as schematics and the inductors and wire-inductance estimates
 (which follow the drawn runs) as lumped models outside the core. The sp bench feeds vdd and
 vddl each through 0, 0.1, 0.3 and 1 nH in series with 0.2 ohm, in both data states and both
 modes. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at the four
@@ -88,8 +89,7 @@ every row held there (design notes, Crossings).
 
 Every row of the specification and of the high-isolation mode is built and met.
 `signoff/pending` lists what is not built yet: the bias, driver and comparator layouts (the
-lock holds a limits file for each, with no configuration yet), the steer driver drawn inside the
-core, and a ground return shared by the RF ports and the macro in the stability benches.
+lock holds a limits file for each, with no configuration yet), and a ground return shared by the RF ports and the macro in the stability benches.
 
 ## Set-up and use
 
