@@ -21,7 +21,7 @@ rdc probe 0 1g
 xwire probe cell lp60_wire len=20
 * The steer driver gets no ibias and Q3's base stays grounded, so Q3 is off.
 xcore rf emit coll cell la lb gate gate_b iso_l pd_l 0 0 base2 vdd 0 0 det rep out vdd vddl 0 mid det_vdet rep_vdet vdd
-+ 0 vdd vdd lp60_core
++ 0 vdd vdd 0 0 lp60_core
 xl2 la lb lp60_inductor l=140p
 xlc vdd coll lp60_inductor l=460p
 rrf rf 0 50

@@ -1,14 +1,14 @@
-labpulse60 off state in both modes kicked behind a reactive source, supplies through 1 nH
+labpulse60 off state in both modes kicked between reactive terminations, supplies through 1 nH, ground through 5 pH
 .include spice/lp60_core.spice
 .include spice/lp60_analog.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param mode=0
 
 * SUPPLIES THROUGH THE PACKAGE
-vdd vdd_pin 0 {vdd}
+vdd vdd_pin board {vdd}
 rvdd_bond vdd_pin vdd_bond 0.2
 lvdd_bond vdd_bond vdd 1n
-vddl vddl_pin 0 {vddl}
+vddl vddl_pin board {vddl}
 rvddl_bond vddl_pin vddl_bond 0.2
 lvddl_bond vddl_bond vddl 1n
 
@@ -19,14 +19,21 @@ vmode mode_level 0 {mode*vddl}
 xmode iso mode_level vddl 0 sg13g2_buf_4
 
 * MACRO WITHOUT THE SEQUENCER
-* The source is 10 ohm behind 0.8 nH, the reactive source that made the first design's off
-* state oscillate at 22.6 GHz. The kick is 10 mV for 20 ps.
-vkick kick 0 pulse(0 10m 100p 5p 5p 20p 100n)
-rsource kick source 10
-lsource source rf_in 0.8n
+* Both terminations are lossless but for 0.5 ohm. They come from the off-state S-parameters of
+* a copy whose input pad is wired to the damper's tank, past its resistor (K 0.12 near 17 GHz
+* with this ground and supply): its output sees 2.2 nH, and the source is the series
+* capacitance that closes its input loop there. The kick is 10 mV for 20 ps.
+vkick kick board pulse(0 10m 100p 5p 5p 20p 100n)
+rsource kick source 0.5
+csource source rf_in 0.71p
 xanalog rf_in rf_out data 0 iso 0 0 0 decision vdd vddl 0 lp60_analog
 xload decision_buffered decision vddl 0 sg13g2_buf_1
-rload rf_out 0 50
+lload rf_out board 2.2n
+
+* GROUND RETURN
+* The ports and the supplies return to the board, and the macro's ground reaches it through 5 pH.
+lground board return 5p
+rground return 0 0.05
 
 * The late window holds picovolts once the kick has died away, so the absolute tolerances sit far
 * below the simulator's defaults. Trapezoidal steps add no numerical damping that could hide a

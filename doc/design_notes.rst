@@ -244,17 +244,167 @@ The default mode keeps its off-state gain near 21 GHz. Damping it under 0 dB wou
 slow_hot can spare. The sp bench prints the peak and its frequency as off_peak_db and
 off_peak_ghz, and the datasheet states them.
 
-The kick bench drives the off state from 10 ohm behind 0.8 nH with a 10 mV, 20 ps kick and
-1 nH and 0.2 ohm on both supplies, and prints ring_ratio, the peak-to-peak output from 5 to 6
-ns over that from 1 to 2 ns. A row of the project's own, kick_ring, holds it at 0.01 or less.
-Its steps are trapezoidal, so no numerical damping can hide a growing ring, and fixed at
-1.5 ps. With gear and tolerances of 1e-6 the unrepaired design gave 1.4891 in 182 s, with the
-trapezoidal steps 1.4848 in 40 s (scratch runs at typical).
+The kick bench first drove the off state from 10 ohm behind 0.8 nH into 50 ohm, with a 10 mV,
+20 ps kick and 1 nH and 0.2 ohm on both supplies, and prints ring_ratio, the peak-to-peak
+output from 5 to 6 ns over that from 1 to 2 ns. A row of the project's own, kick_ring, holds it
+at 0.01 or less. Its steps are trapezoidal, so no numerical damping can hide a growing ring, and
+fixed at 1.5 ps. With gear and tolerances of 1e-6 the unrepaired design gave 1.4891 in 182 s,
+with the trapezoidal steps 1.4848 in 40 s (scratch runs at typical). Its 50 ohm load closed no
+loop of the later faults, so its terminations are now reactive (next section).
 
 The planted fault base2_decap_on_vdd netlists Q2's base wire to vdd, the first design's
 arrangement, at the level above the core. It gives K = 0.69 at typical and 0.75 at fast with
 1 nH (scratch ``sim sp`` of the patched tree), and 0.60 to 0.84 over the four corners in the CI
 run, so stability_k fails.
+
+Shared ground return
+~~~~~~~~~~~~~~~~~~~~
+
+ngspice makes any node named gnd node 0, so an impedance in series with the macro's gnd pin does
+nothing. The sp and kick benches therefore return both RF ports and both supplies to a board
+node, and the macro's ground (node 0) reaches the board through the return, 2 or 5 pH in series
+with 0.05 ohm. At typical the return carries 8.78 mA of DC, the stage's and the bias's current
+(the sp bench's operating point prints it as ground_ma). The sp bench adds four cases to its
+four package cases, 2 and 5 pH each with 0 and 1 nH on both supplies, in both modes and both
+data states, and gain_db, isolation_db, s11_max_db, k_min and b1_min are the worst over all
+eight.
+
+With the return the off state of the default mode loses its stability. Its gain from 20 to
+40 GHz (S21 +4 to +21 dB) is still there, S22 is 0.92 to 0.98 because the output sees the
+collector through the 28 fF Cout, and the shared 5 pH lifts S12 from about -57 dB to -38 dB
+near 25 GHz. The least K at typical fell to -0.24 near 28 GHz with ideal supplies and 0.61 near
+40 GHz with 1 nH (the mode held K above 1.7). The isolation at typical fell from 22.68 to
+21.58 dB, and the mode's from 56.1 to 41.4 dB, because the return couples the two ports by
+itself (2 x 1.9 ohm against 100 ohm at 60 GHz, about -28 dB).
+
+The attempts were scratch runs of the sp deck cut down to the default mode on 110 points, at
+typical, on the core as drawn before the steer driver, with the trial parts at the level above
+the core. Figures are the least K with 5 pH and ideal supplies, then with 5 pH and 1 nH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Least K
+     - Gain, isolation at 60 GHz (5 pH, 1 nH)
+   * - none
+     - -0.24 / 0.61
+     - 10.61 / 21.58 dB
+   * - 5 or 15 ohm in series with Q2's base
+     - -0.30 / 0.50, -0.39 / 0.28
+     - 10.65 / 21.61 dB
+   * - 100 or 300 ohm across L2
+     - -0.09 / 1.54, -0.18 / 1.04
+     - 6.33 / 7.03 dB, 8.83 / 13.30 dB
+   * - 2 or 5 ohm between Lc's bypass and the vdd rail
+     - 0.00 / 0.59, 0.15 / 0.58
+     - 10.61 / 21.59 dB
+   * - 100 ohm into a 60 GHz tank (100 pH with 70 fF), DC-blocked, at the collector
+     - 2.18 / 2.04
+     - 9.70 / 20.74 dB
+   * - 25 ohm into the tank at rf, the input cap's top plate
+     - 2.76 / 2.67
+     - 9.91 / 21.57 dB
+   * - 25, 15 or 10 ohm into the tank at rf_in, the input pad
+     - 1.41 / 1.26, 1.56 / 1.29, 1.61 / 1.30
+     - 10.34 / 21.59 dB
+
+A base resistor in the common-base stage makes things worse, as expected. Loading L2 loads the
+cell, which is the isolation. A resistor in Lc's feed helps only with ideal supplies, since the
+1 nH case already keeps the collector current off the board path. A damper whose series tank is
+resonant at 60 GHz loads the 20 to 40 GHz loop and is nearly open on the carrier. At the
+collector it costs 1 dB of gain and 0.9 dB of isolation, which slow_hot cannot spare; at the
+input pad it costs 0.3 dB and no isolation. The damper at the input pad with 15 ohm was checked
+at the corners (5 pH with 1 nH, scratch): K 1.46 at slow_hot, 1.26 at fast and 1.32 at slow,
+gain 6.45 dB and isolation 20.36 dB at slow_hot.
+
+The damper is drawn in the core below the input cap: Rdin (rppd 12 by 0.5 um, 17 ohm) from din
+to dtank, and Cdin (6.5 um, 64 fF) from dtank to ground. The level above brings the input pad
+to din through a 20 um estimate and hangs its own lumped 100 pH (the tank's inductor, Q 12 as
+the other inductors) on dtank. The layout of the returns (the cell's short, Lc's bypass and Q1's
+emitter) and steering in the default mode were not needed, so the architecture is unchanged.
+
+The whole sp bench on the extracted core with the damper drawn (``signoff sim sp`` at each
+corner, worst over each group of cases):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - Ground
+     - Gain
+     - Isolation
+     - Least K
+   * - typical
+     - default
+     - ideal / 2 and 5 pH
+     - 10.77 / 10.31 dB
+     - 22.59 / 21.63 dB
+     - 9.98 / 1.19
+   * - typical
+     - high-isolation
+     - ideal / 2 and 5 pH
+     - 10.54 / 10.09 dB
+     - 56.44 / 41.11 dB
+     - 21.96 / 4.41
+   * - slow
+     - default
+     - ideal / 2 and 5 pH
+     - 9.54 / 9.13 dB
+     - 22.01 / 20.99 dB
+     - 9.02 / 1.17
+   * - slow
+     - high-isolation
+     - ideal / 2 and 5 pH
+     - 9.31 / 8.91 dB
+     - 57.07 / 39.89 dB
+     - 23.25 / 5.07
+   * - slow_hot
+     - default
+     - ideal / 2 and 5 pH
+     - 6.80 / 6.53 dB
+     - 21.52 / 20.48 dB
+     - 9.15 / 1.33
+   * - slow_hot
+     - high-isolation
+     - ideal / 2 and 5 pH
+     - 6.51 / 6.25 dB
+     - 46.22 / 36.16 dB
+     - 28.70 / 6.65
+   * - fast
+     - default
+     - ideal / 2 and 5 pH
+     - 11.44 / 11.01 dB
+     - 22.34 / 21.50 dB
+     - 11.18 / 1.22
+   * - fast
+     - high-isolation
+     - ideal / 2 and 5 pH
+     - 11.22 / 10.81 dB
+     - 54.70 / 41.66 dB
+     - 23.08 / 4.06
+
+B1 stays above 1.2e-5 in every case; its least sits at 1 GHz, where Cout makes the output a
+lossless reflection. The mode's isolation with the return is held by a row of its own,
+iso_isolation_ground, at 30 dB or more, since the return's own coupling sets it; iso_isolation
+keeps 40 dB with an ideal ground.
+
+The kick bench now has the 5 pH return and 1 nH on both supplies, and lossless terminations
+chosen from a known-unstable copy: the copy with the input pad wired to dtank past Rdin (the
+planted fault damper_pad_on_tank), whose off state has K 0.12 near 17 GHz with 5 pH and 1 nH.
+On its S-parameters a 2.2 nH load gives the largest input reflection there (1.06), and the
+source that closes the loop is 1.5 ohm with 0.71 pF. The bench uses 0.5 ohm and 0.71 pF, and the
+load 2.2 nH. The copy then rings (ring_ratio 1.95, 3.4 Vpp already in the first window) and the
+design decays (1.4e-3 at typical, 1.8e-3 at slow, 1.3e-3 at slow_hot, 1.1e-3 at fast,
+``signoff sim kick`` at each corner). The kick shows only that no loop closes at these
+terminations; stability over every passive termination is judged by K and B1.
+
+base2_decap_on_vdd is not unstable any more: with the damper its least K with 5 pH and 1 nH is
+1.14 at typical (scratch), and no passive termination can make a two-port with K above 1 ring.
+So the kick's terminations come from the new fault, and base2_decap_on_vdd stays with
+iso_isolation. dump_damping_shorted no longer fails stability_k either (K 1.19 at typical and
+1.22 at fast, scratch), and stands in signoff/pending as a listed miss.
 
 High-isolation mode
 ~~~~~~~~~~~~~~~~~~~

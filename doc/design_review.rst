@@ -13,7 +13,10 @@ revision that answers it, a stable off state and a high-isolation mode, was revi
 (P1 to P5). Both are built. The steer driver of the high-isolation mode was then changed from
 the plan, and the change was reviewed as a plan by one fresh reviewer, who saw only the
 specification, the plan and the change and ran scratch simulations of single devices and of the
-steer circuit alone (D1 to D5). No limit was eased.
+steer circuit alone (D1 to D5). The stable off state as built was reviewed by one fresh reviewer
+from a clone of its own, who reran the sp and kick benches with the extracted core (G1 to G4);
+the failing cases were each run twice, by the reviewer and here. The repair of G2 changes no
+architecture, so it needed no review as a plan. No limit was eased.
 
 Each row names the test or run that covers it. A run named as ``signoff sim BENCH`` is the
 bench of ``signoff/labpulse60.toml`` at the corners given, and every bench row runs at every
@@ -320,3 +323,43 @@ corner of the locked configuration in CI (``signoff run``).
        typical, slow and fast, so it does not screen that fault there, and the datasheet says
        so.
      - power bench (row power_on) at typical.
+   * - G1
+     - The macro's ground pin is not a pin in simulation: ngspice makes any node named gnd node 0,
+       a subcircuit's port included, so 20 pH and 0.05 ohm in series with lp60_analog's gnd pin
+       changed no figure of the sp bench at typical.
+     - serious
+     - The sp and kick benches return both ports and both supplies to a board node, and the
+       macro's node 0 reaches it through the return (0.05 ohm with 2 or 5 pH). The return carries
+       8.78 mA of DC at typical, the stage's current.
+     - sp bench (ground_ma at its operating point, typical), every corner for the figures.
+   * - G2
+     - The off state is unstable with a few pH of ground shared by the ports and the macro. Here,
+       on the core as drawn before the steer driver: K -0.24 near 28 GHz with 5 pH and ideal
+       supplies, 0.61 near 40 GHz with 5 pH and 1 nH, isolation 21.58 dB at typical.
+     - serious
+     - An input damper at the input pad: 17 ohm into a tank of 100 pH and 64 fF resonant near
+       60 GHz, which loads the off state's 20 to 40 GHz loop and costs about 0.45 dB of gain.
+       Six other attempts are in the design notes. Least K 1.17 to 1.33 over the corners with
+       the return, isolation 20.48 dB at slow_hot. The mode's isolation with the return is
+       36.2 dB at slow_hot, set by the return's own coupling, and is held by a row of its own
+       (iso_isolation_ground, 30 dB). The planted fault damper_pad_on_tank (the pad's run taken
+       to the tank past the resistor) gives K 0.12 at typical.
+     - sp bench with the ground cases (rows gain, isolation, stability_k, stability_b1,
+       iso_gain, iso_isolation_ground) at every corner; faults damper_pad_on_tank and
+       damper_pad_on_tank_kick.
+   * - G3
+     - The kick bench cannot see the instability it is quoted for: with the base-decap fault
+       (K 0.695) it printed ring_ratio 5.1e-5, because its 50 ohm load closes no loop.
+     - serious
+     - The kick bench takes the 5 pH return, 1 nH supplies and lossless terminations (0.5 ohm
+       with 0.71 pF at the source, 2.2 nH at the load) chosen from the off-state S-parameters of
+       damper_pad_on_tank, which rings there (1.95 at typical) while the design decays (1.1e-3
+       to 1.8e-3). With the damper the base-decap fault is stable (K 1.14 with 5 pH and 1 nH at
+       typical), so no termination can make it ring; it stays with iso_isolation.
+     - kick bench (row kick_ring) at every corner; fault damper_pad_on_tank_kick.
+   * - G4
+     - The CPU budget measured wall time under load.
+     - minor
+     - CPU time is the user plus system time of the whole run and of one ``signoff sim`` a bench,
+       recorded in the design notes. There is no budget row.
+     - design notes, Run times.

@@ -23,6 +23,9 @@ set rdamp3_w 40.0            ;# its damping resistor, rppd, about 5 ohm
 set rdamp3_l 0.5
 set rdamp3_stacks 12         ;# vias from its pad to the damping cap's plate
 set dump_run_w 10.0          ;# TopMetal1 from the damping cap to Cdump
+set rdin_w 12.0              ;# input damper, rppd, about 17 ohm
+set rdin_l 0.5
+set cdin_size 6.5            ;# its tank cap, about 65 fF with the lumped 100 pH
 set cbypass_size 25.8        ;# Lc top bypass, direct
 set cdamp_size 51.6          ;# Lc top bypass, damped
 set rdamp_w 20.0             ;# its damping resistor, rppd
@@ -148,6 +151,8 @@ set cdamp_cell [cap $cdamp_size]
 set rdamp_cell [rppd $rdamp_w $rdamp_l 1]
 set cdamp3_cell [cap $cdamp3_size]
 set rdamp3_cell [rppd $rdamp3_w $rdamp3_l 1]
+set rdin_cell [rppd $rdin_w $rdin_l 1]
+set cdin_cell [cap $cdin_size]
 set rsw_cell [rppd $rsw_w $rsw_l 1]
 set rf_seg [snap [expr {double($rf_l) / $rf_segments}]]
 set rc_seg [snap [expr {double($rc_l) / $rc_segments}]]
@@ -743,6 +748,45 @@ set cdump_top_left [expr {$cdump_x - [cap_top $cdump_size] / 2.0}]
 set cdump_top_high [expr {$cdump_y + [cap_top $cdump_size] / 2.0}]
 rect m6 [expr {$cdamp3_top_right - 1.0}] [expr {$cdump_top_high - $dump_run_w}] \
     [expr {$cdump_top_left + 1.0}] $cdump_top_high
+
+# INPUT DAMPER
+# Below the input cap, right of the core's left strip. din and dtank are pins for the level
+# above, which brings rf_in to din and hangs the tank's 100 pH on dtank. The two pads sit 1 um
+# apart, so din leaves from the left end of the lower pad and dtank from the right end of the
+# upper one.
+set rdin_x [expr {$core_left + 1.5 + [res_half_width $rdin_w 1]}]
+set rdin_y 3.0
+place $rdin_cell $rdin_x $rdin_y
+set rdin_pad_half [expr {$rdin_w / 2.0 - 0.07}]
+set rdin_low [expr {$rdin_y - [res_pad $rdin_l]}]
+set rdin_high [expr {$rdin_y + [res_pad $rdin_l]}]
+foreach y [list $rdin_low $rdin_high] {
+    rect m2 [expr {$rdin_x - $rdin_pad_half}] [expr {$y - 0.2}] [expr {$rdin_x + $rdin_pad_half}] [expr {$y + 0.2}]
+}
+
+set din_x [expr {$rdin_x - $rdin_pad_half + 0.4}]
+stack $din_x $rdin_low 2 6
+pin din m6 [expr {$din_x - 0.85}] [expr {$rdin_low - 0.85}] [expr {$din_x + 0.85}] [expr {$rdin_low + 0.85}]
+
+# Ring to the core's left strip
+set rdin_ring_x [expr {$rdin_x - $rdin_w / 2.0 - 0.56}]
+rect m1 [expr {$core_left + 0.2}] [expr {$rdin_y - 0.3}] [expr {$rdin_ring_x + 0.08}] [expr {$rdin_y + 0.3}]
+
+# dtank: upper pad up to the tank cap's top plate on TopMetal1
+set cdin_plate [cap_plate $cdin_size]
+set cdin_x $rdin_x
+set cdin_y [expr {$rdin_y + 1.24 + 1.5 + $cdin_plate / 2.0}]
+place $cdin_cell $cdin_x $cdin_y
+set tank_x [expr {$rdin_x + $rdin_pad_half - 0.4}]
+stack $tank_x $rdin_high 2 6
+rect m6 [expr {$tank_x - 0.85}] [expr {$rdin_high - 0.85}] [expr {$tank_x + 0.85}] [expr {$cdin_y + 0.85}]
+rect m6 $cdin_x [expr {$cdin_y - [cap_top $cdin_size] / 2.0}] [expr {$tank_x + 0.85}] [expr {$cdin_y + 0.85}]
+pin dtank m6 [expr {$cdin_x - 0.85}] [expr {$cdin_y - 0.85}] [expr {$cdin_x + 0.85}] [expr {$cdin_y + 0.85}]
+
+# gnd: the tank cap's plate to the left strip
+set cdin_left [expr {$cdin_x - $cdin_plate / 2.0}]
+stack [expr {$core_left + 0.5}] $cdin_y 1 5
+rect m5 [expr {$core_left + 0.5}] [expr {$cdin_y - 0.45}] [expr {$cdin_left + 0.5}] [expr {$cdin_y + 0.45}]
 
 # FRAME
 # A ptap ring around the core and the dump bypass column carries gnd. The core's own left side

@@ -1,8 +1,8 @@
 .subckt lp60_core rf emit coll cell la lb gate gate_b iso_l pd_l ibias vb1 base2 vb2 det_base det_sink det rep out
-+ vdd vddl gnd mid det_vdet rep_vdet lc_top base3 coll3 vdd_dump
++ vdd vddl gnd mid det_vdet rep_vdet lc_top base3 coll3 vdd_dump din dtank
 
 * CASCODE AND SWITCH CELL
-xcascode rf emit coll vb1 base2 vb2 vdd lc_top gnd mid base3 coll3 vdd_dump lp60_cascode
+xcascode rf emit coll vb1 base2 vb2 vdd lc_top gnd mid base3 coll3 vdd_dump din dtank lp60_cascode
 xcell cell la lb gate gnd lp60_switch_cell
 
 * STEER DRIVER OF THE HIGH-ISOLATION MODE

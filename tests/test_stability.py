@@ -126,3 +126,22 @@ def test_missing_case_fails():
         stability.package_figures(cases)
     with pytest.raises(ValueError, match="default mode"):
         stability.package_figures({(1, 0): (STABLE_ON, STABLE_OFF)})
+
+
+# GROUND RETURN CASES
+def test_mode_isolation_split_at_the_ground_cases():
+    leaky_off = flat(0.3, 0.01, 0.5, 0.3)  # 12 dB of isolation against 26 dB
+    cases = {(mode, case): (STABLE_ON, STABLE_OFF) for mode in (0, 1) for case in (0, 1, 2)}
+    cases[0, 2] = cases[1, 2] = (STABLE_ON, leaky_off)
+    figures = stability.package_figures(cases, ground_from=2)
+    assert figures["isolation_db"] == pytest.approx(12.0412, abs=1e-3)
+    assert figures["isolation_iso_db"] == pytest.approx(26.0206, abs=1e-3)
+    assert figures["isolation_iso_ground_db"] == pytest.approx(12.0412, abs=1e-3)
+    assert "isolation_iso_ground_db" not in stability.package_figures(cases)
+
+
+@pytest.mark.parametrize("ground_from", [0, 3])
+def test_ground_split_outside_the_cases_fails(ground_from):
+    cases = {(mode, case): (STABLE_ON, STABLE_OFF) for mode in (0, 1) for case in (0, 1, 2)}
+    with pytest.raises(ValueError, match="split"):
+        stability.package_figures(cases, ground_from=ground_from)

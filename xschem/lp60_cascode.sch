@@ -25,6 +25,12 @@ T {1 pF, Q3's own bypass,
 away from Lc's top} 990 -85 0 0 0.2 0.2 {}
 T {4 pF and 5 ohm damp it
 against the package, 1 nH} 1090 -85 0 0 0.2 0.2 {}
+T {Input damper: 17 ohm into a tank of
+its own 100 pH and 70 fF at 60 GHz,
+loads the 20 to 40 GHz loop only} 270 285 0 0 0.2 0.2 {}
+N 160 280 240 280 {}
+N 240 340 240 360 {}
+N 240 360 400 360 {}
 N 160 160 270 160 {}
 N 330 160 460 160 {}
 N 460 160 580 160 {}
@@ -73,6 +79,11 @@ C {iopin.sym} 840 60 0 0 {name=p8 lab=mid}
 C {iopin.sym} 740 -40 0 1 {name=p11 lab=base3}
 C {iopin.sym} 880 -100 0 0 {name=p13 lab=coll3}
 C {iopin.sym} 1000 -100 0 0 {name=p12 lab=vdd_dump}
+C {iopin.sym} 160 280 0 1 {name=p14 lab=din}
+C {iopin.sym} 400 360 0 0 {name=p15 lab=dtank}
+C {sg13g2_pr/rppd.sym} 240 310 0 0 {name=Rdin w=12e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 240 390 0 0 {name=Cdin model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 240 420 0 0 {name=l12 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 800 -40 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=6}
 C {sg13g2_pr/cap_cmim.sym} 960 -70 0 0 {name=Cdump model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 -40 0 0 {name=l8 lab=gnd}

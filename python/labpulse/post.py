@@ -23,13 +23,13 @@ def _two_port(path):
 
 
 def sp(arguments):
-    """Every case of the deck's sweeps, sp_MODE_STATE_PACKAGE.raw, state 1 on and 0 off."""
+    """Every case of the deck's sweeps, sp_MODE_STATE_CASE.raw, state 1 on and 0 off."""
     folder = _folder(arguments)
     cases = {}
     for mode in range(arguments.modes):
         for package in range(arguments.packages):
             cases[mode, package] = tuple(_two_port(folder / f"sp_{mode}_{state}_{package}.raw") for state in (1, 0))
-    return stability.package_figures(cases)
+    return stability.package_figures(cases, ground_from=arguments.ground_from)
 
 
 def edge(arguments):
@@ -74,7 +74,8 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=16)
     parser.add_argument("--iso-from", type=float, help="burst: time in ns from which the run is the high-isolation mode's")
     parser.add_argument("--modes", type=int, default=1, help="modes the deck sweeps, default first")
-    parser.add_argument("--packages", type=int, default=4, help="package inductances the sp deck sweeps")
+    parser.add_argument("--packages", type=int, default=4, help="supply and ground cases the sp deck sweeps")
+    parser.add_argument("--ground-from", type=int, help="first case with a ground return")
     arguments = parser.parse_args(argv)
     try:
         figures = {"sp": sp, "edge": edge, "burst": burst}[arguments.bench](arguments)

@@ -76,12 +76,15 @@ def off_peak(off, band=(1e9, 110e9)):
     return float(s21.max()), float(off.f[inside][np.argmax(s21)])
 
 
-def package_figures(cases, carrier_hz=60e9):
-    """The sp bench's figures over the supply's package inductances and the macro's modes.
+def package_figures(cases, carrier_hz=60e9, ground_from=None):
+    """The sp bench's figures over the supply and ground cases and the macro's modes.
 
-    cases maps (mode, package) to the (on, off) two-ports of that case, mode 0 being the default mode
-    and mode 1 the high-isolation mode. Gain and isolation are the least over the package inductances,
-    S11 and the off-state peak the worst, and k_min and b1_min the least over every case.
+    cases maps (mode, case) to the (on, off) two-ports of that case, mode 0 being the default mode
+    and mode 1 the high-isolation mode. Cases from ground_from on carry a ground return shared by the
+    ports and the macro. Gain and isolation are the least over every case, S11 and the off-state
+    peak the worst, and k_min and b1_min the least over every case and mode. The high-isolation
+    mode's isolation is the least over the cases with an ideal ground, and isolation_iso_ground_db
+    the least over those with the return, because there the return's own coupling sets it.
     """
     modes = sorted({mode for mode, _ in cases})
     packages = sorted({package for _, package in cases})
@@ -90,14 +93,22 @@ def package_figures(cases, carrier_hz=60e9):
     missing = [(mode, package) for mode in modes for package in packages if (mode, package) not in cases]
     if missing:
         raise ValueError(f"cases missing: {missing}")
+    grounded = [package for package in packages if ground_from is not None and package >= ground_from]
+    if ground_from is not None and (not grounded or len(grounded) == len(packages)):
+        raise ValueError(f"ground cases from {ground_from} leave no case on one side of the split")
     figures, least_k, least_b1 = {}, [], []
     for mode in modes:
         suffix = "" if mode == 0 else "_iso"
         each = [sp_figures(*cases[mode, package], carrier_hz) for package in packages]
         peaks = [off_peak(cases[mode, package][1]) for package in packages]
         peak_db, peak_hz = max(peaks)
+        isolation = [case["isolation_db"] for package, case in zip(packages, each)
+                     if mode == 0 or package not in grounded]
         figures[f"gain{suffix}_db"] = min(case["gain_db"] for case in each)
-        figures[f"isolation{suffix}_db"] = min(case["isolation_db"] for case in each)
+        figures[f"isolation{suffix}_db"] = min(isolation)
+        if mode != 0 and grounded:
+            figures[f"isolation{suffix}_ground_db"] = min(
+                case["isolation_db"] for package, case in zip(packages, each) if package in grounded)
         figures[f"s11{suffix}_max_db"] = max(case["s11_max_db"] for case in each)
         figures[f"off_peak{suffix}_db"] = peak_db
         figures[f"off_peak{suffix}_s21"] = 10 ** (peak_db / 20)
