@@ -101,7 +101,12 @@ Pins
    * - gnd
      -
      - supply
-     - common ground
+     - common ground, shared with the RF ports' ground
+
+The macro is unconditionally stable with vdd and vddl each fed through 0 to 1 nH in series with
+0.2 ohm, and with a ground return of up to 5 pH in series with 0.05 ohm between the RF ports'
+ground and the macro's gnd, in both modes and both data states (sp bench, below). Keep the
+return at 5 pH or less, for example with the ports' ground pads beside the macro's gnd pads.
 
 While the self-test runs (test_en high inside the macro) the sequencer drives the switch and
 power-down paths, and the data, pd and iso pins are ignored, so the self-test always runs in the
@@ -127,6 +132,10 @@ Operating conditions
      - -13 dBm at most
    * - Source and load
      - 50 ohm
+   * - Supply inductance, each of vdd and vddl
+     - 0 to 1 nH (with 0.2 ohm)
+   * - Ground return shared by the RF ports and the macro
+     - 0 to 5 pH (with 0.05 ohm)
 
 At -10 dBm in the default mode Q2's collector-emitter voltage peaks at 1.46 V at the fast corner
 and at 1.52 V at the worst crossing (slow transistors with fast passives), and the detector
@@ -143,13 +152,14 @@ Electrical characteristics
 --------------------------
 
 The limits are those of the specification, except the kick row and the high-isolation mode's
-rows, which are the project's own. Every figure comes from the CI run of commit f1bb977 (``bash
-.ci/run`` in a clean clone with an empty HOME, 16.1 minutes on 8 cores), which ended ``SIGNOFF
-PASS`` for labpulse60 and lp60_core. Rows marked extracted simulate the drawn core after Magic
-extraction, with the bias, driver, steer driver and comparator as schematics (signoff labels
-every row "met on the schematic" for that reason). The sp rows are the least (or for S11 the
-worst) over vdd and vddl each fed through 0, 0.1, 0.3 and 1 nH in series with 0.2 ohm, in both
-data states, and K and B1 also over both modes. The ground is ideal in every bench. Mismatch
+rows, which are the project's own. Every figure comes from the CI run of commit @CIREF@, which ended
+@VERDICT@. Rows marked extracted simulate the drawn core, with its steer driver and input damper,
+after Magic extraction, with the bias, driver and comparator as schematics (signoff labels every
+row "met on the schematic" for that reason). The sp rows are the least (or for S11 the worst)
+over eight cases in both data states: vdd and vddl each fed through 0, 0.1, 0.3 and 1 nH in
+series with 0.2 ohm with an ideal ground, and a ground return of 2 and 5 pH in series with 0.05
+ohm, shared by the RF ports and the macro, with 0 and 1 nH on the supplies. K and B1 are also
+the least over both modes. The kick row takes 1 nH on the supplies and the 5 pH return. Mismatch
 rows give the mean less three sigma (detector difference) or the worst of 20 fixed-seed
 samples.
 
@@ -348,12 +358,19 @@ High-isolation mode (iso high), rows of the project's own:
      - 6.71
      - 11.62
      - extracted, sp bench
-   * - On/off isolation at 60 GHz
+   * - On/off isolation at 60 GHz, ideal ground
      - >= 40 dB
      - 56.1
      - 56.8
      - 45.9
      - 54.3
+     - extracted, sp bench
+   * - On/off isolation at 60 GHz, 2 and 5 pH of ground return
+     - >= 30 dB
+     - x
+     - x
+     - x
+     - x
      - extracted, sp bench
    * - Off-state S21 peak, 1 to 110 GHz (as a magnitude, 1 is 0 dB)
      - < 1
@@ -392,10 +409,17 @@ High-isolation mode (iso high), rows of the project's own:
      - whole circuit, burst bench
 
 The macro is unconditionally stable (K above 1 and B1 above 0 from 1 to 110 GHz in both modes
-and both data states) with vdd and vddl each fed through 0 to 1 nH in series with 0.2 ohm, with
-an ideal ground. The thinnest case is the default mode's off state with 1 nH at the crossing of
-slow transistors with fast passives (K = 1.04, design notes). A ground shared by the RF ports
-and the macro has not been simulated yet and is listed as open.
+and both data states) with vdd and vddl each fed through 0 to 1 nH in series with 0.2 ohm, and
+with a ground return of 2 or 5 pH in series with 0.05 ohm shared by the RF ports and the macro.
+The thinnest case is the default mode's off state with 5 pH and 1 nH. Without the input damper
+that case fell to K 0.61 at typical, and with 5 pH and an ideal supply to -0.24 (design notes,
+Shared ground return). At the crossings of the ranges the least K is 1.14 (slow transistors with
+fast passives) and the least isolation 20.70 dB (fast and hot at the low supplies), from
+``signoff sim`` of the sp and kick benches at the four crossings on the tree of commit 750a0c3.
+
+A shared ground also couples the two RF ports by itself, about -28 dB at 5 pH and 60 GHz, so the
+high-isolation mode's isolation with the return is 36 to 42 dB against 46 to 57 dB with an
+ideal ground.
 
 In the default mode the off state keeps its gain near 21 GHz: its largest S21 is 22.0 dB at
 21.0 GHz (typical), 21.4 dB at 20.5 GHz (slow), 19.9 dB at 20.5 GHz (slow_hot) and 22.5 dB at
@@ -447,11 +471,12 @@ off-state S21 from 1 to 110 GHz over the four package inductances (sp bench, CI 
      - 22.5 dB at 21.0 GHz
      - -7.6 dB at 21.5 GHz
 
-The stage stays unconditionally stable (K > 1 and B1 > 0 from 1 to 110 GHz in both states
-and both modes) with vdd and vddl each fed through any of 0, 0.1, 0.3 and 1 nH in series with
-0.2 ohm, and a 10 mV, 20 ps kick into the off state from 10 ohm behind 0.8 nH into a 50 ohm load
-dies away with 1 nH on both supplies in both modes. That kick closes no loop through the load,
-so it shows the source side only; K and B1 are the stability figures. In the default mode,
+The stage stays unconditionally stable over the supply and ground cases above. The kick bench
+drives the off state of both modes between lossless terminations (0.5 ohm with 0.71 pF at the
+source, 2.2 nH at the load), with 1 nH on the supplies and the 5 pH return, and a 10 mV, 20 ps
+kick dies away. The terminations are the ones at which a copy without the damper's resistor
+oscillates near 17 GHz, so the kick shows that this loop stays open; K and B1 remain the
+stability figures over every passive termination. In the default mode,
 energy near 21 GHz at rf_in is still amplified while the carrier is off, so the source driving
 rf_in must be clean there, or the high-isolation mode used.
 

@@ -625,9 +625,40 @@ collectors sit on vdet, 0.2 V under vdd through 13 kohm, so each collector stays
 stays at or under 1.49 V with RF.
 
 The comparator is open-loop (two stages, PMOS input pair in weak inversion with a built-in
-offset from its width ratio), so it has no feedback loop whose stability must be shown. Its
-offset is 27.5 mV at typical, 21.6 mV at slow and 31.5 mV at fast (scratch runs). It runs at
-24 uA.
+offset from its width ratio), so it has no feedback loop whose stability must be shown. It
+runs at 24 uA. The second stage's MCS (2 by 1 um) runs at MNY's current density, so the two
+stages balance at the built-in offset, and its area keeps its own mismatch small at 85 C, where
+the first stage's gain is lowest.
+
+Its threshold over 20 mismatch samples of the comparator with the bias and driver alone
+(scratch deck, a slow triangle from -20 to +60 mV about 0.185 V, the threshold taken as the mean
+of its two crossings):
+
+.. list-table::
+   :header-rows: 1
+
+   * - MCS
+     - Typical
+     - Slow
+     - Slow_hot
+     - Fast
+   * - 1 by 0.5 um (before)
+     - 25.3 +- 3 mV
+     - 19.5 mV (nominal)
+     - 11.6 +- 6.0 mV, least -0.9 mV
+     - 17.1 mV (nominal)
+   * - 2 by 1 um
+     - 31.2 +- 2.6 mV
+     - 22.0 +- 2.6 mV
+     - 31.2 +- 2.7 mV, least 25.3 mV
+     - 43.8 +- 3.5 mV
+
+Larger loads (MNX and MNY at 4 by 4 um) left the spread at slow_hot at 5.5 mV, a wider input
+pair (twice the width, or twice the width and length) lowered the offset by pushing the pair
+deeper into weak inversion, and a longer power-down clamp on x changed nothing. The spread came
+from MCS. The higher threshold moves the self-test's trip about 0.9 dB nearer nominal at
+typical (10 log of 31.2 over 25.3, since the detectors are square-law); the trip gains below
+were taken before the change and were not rerun.
 
 The det bench runs the real stage (lp60_rfstage with the real bias, driver and comparator)
 behind a 50 ohm source. It starts from the operating point and holds 0.3 ns with no RF for
@@ -1281,6 +1312,13 @@ Design failures
        cascode's emitter up to 1.16 V.
      - The steer takes gate_b, the input of the driver's last stage, and bleeds 20 uA into each
        cascode's emitter.
+   * - comparator_decisions failed at slow_hot sample 7 in the CI run of commit 750a0c3: the
+       comparator read high with no RF (det 2.85 mV above rep).
+     - The input damper's devices changed the order of the mismatch draws and exposed a tail
+       that was there before. The threshold at slow_hot was 11.6 mV with a spread of 6 mV,
+       set by the second stage's MCS (1 by 0.5 um).
+     - MCS at 2 by 1 um: threshold 31.2 +- 2.7 mV at slow_hot, and every det sample decides
+       both states at the four corners (``signoff sim det`` at each corner, 20 samples).
    * - The steer's layout script changed the core's cap and resistor sizes.
      - Its sizes used the core's variable names (cc_size, rc_w, ms_w) at the same level.
      - The core sources the steer script inside a procedure, which returns the port positions.

@@ -104,7 +104,7 @@ N 900 370 900 440 {}
 C {lab_wire.sym} 800 130 0 0 {name=l7 lab=tail}
 C {lab_wire.sym} 760 280 0 0 {name=l8 lab=y}
 T {weak inversion} 710 240 0 0 0.2 0.2 {}
-T {1.48x wider, 27 mV offset} 910 240 0 0 0.2 0.2 {}
+T {1.48x wider, about 30 mV offset} 910 240 0 0 0.2 0.2 {}
 T {load mirror, MNY diode} 720 380 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 340 0 0 {name=MXN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -119,7 +119,7 @@ T {holds x low
 in power-down} 1110 380 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 60 0 0 {name=MPL l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 340 0 0 {name=MCS l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 340 0 0 {name=MCS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 340 0 0 {name=MON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 60 0 0 {name=l2 lab=icmp}
 C {lab_pin.sym} 1380 340 0 0 {name=l3 lab=pd_l}
@@ -138,7 +138,9 @@ N 1420 340 1420 370 {}
 N 1420 370 1420 440 {}
 C {lab_wire.sym} 1420 250 0 0 {name=l10 lab=o1}
 T {second stage load} 1250 100 0 0 0.2 0.2 {}
-T {second stage} 1250 380 0 0 0.2 0.2 {}
+T {second stage, MNY's current density,
+2 um2 so its mismatch stays
+under 3 mV at the input when hot} 1250 380 0 0 0.2 0.2 {}
 T {holds o1 low
 in power-down} 1430 380 0 0 0.2 0.2 {}
 
