@@ -152,8 +152,10 @@ Electrical characteristics
 --------------------------
 
 The limits are those of the specification, except the kick row and the high-isolation mode's
-rows, which are the project's own. Every figure comes from the CI run of commit @CIREF@, which ended
-@VERDICT@. Rows marked extracted simulate the drawn core, with its steer driver and input damper,
+rows, which are the project's own. Every figure comes from the CI run of commit fc1140f (``bash .ci/run`` in a clean clone with an empty HOME, 17.8 minutes on 8 cores), which ended
+``SIGNOFF OPEN`` for labpulse60 (32 of 32 rows met; the one open item is the planted fault
+dump_damping_shorted, which no row sees and which stands in signoff/pending) and ``SIGNOFF PASS``
+for lp60_core. Rows marked extracted simulate the drawn core, with its steer driver and input damper,
 after Magic extraction, with the bias, driver and comparator as schematics (signoff labels every
 row "met on the schematic" for that reason). The sp rows are the least (or for S11 the worst)
 over eight cases in both data states: vdd and vddl each fed through 0, 0.1, 0.3 and 1 nH in
@@ -178,59 +180,59 @@ Default mode (iso low):
      - From
    * - On-state gain, S21 at 60 GHz
      - >= 6 dB
-     - 11.08
-     - 9.79
-     - 7.02
-     - 11.84
+     - 10.31
+     - 9.13
+     - 6.53
+     - 11.01
      - extracted, sp bench
    * - On/off isolation at 60 GHz
      - >= 20 dB
-     - 22.56
-     - 21.97
-     - 21.48
-     - 22.31
+     - 21.63
+     - 20.99
+     - 20.48
+     - 21.50
      - extracted, sp bench
    * - Stability K, 1 to 110 GHz, both states and modes (least)
      - > 1
-     - 2.00
-     - 2.19
-     - 3.07
-     - 1.46
+     - 1.19
+     - 1.17
+     - 1.33
+     - 1.22
      - extracted, sp bench
    * - Stability B1, 1 to 110 GHz, both states and modes (least)
      - > 0
-     - 2.2e-5
-     - 2.7e-5
-     - 2.7e-5
-     - 1.8e-5
+     - 1.4e-5
+     - 1.7e-5
+     - 1.7e-5
+     - 1.2e-5
      - extracted, sp bench
    * - Off-state ring after a kick, 5 to 6 ns over 1 to 2 ns, larger of both modes (project's own row)
      - <= 0.01
-     - 1.9e-3
-     - 1.7e-3
-     - 2.1e-3
+     - 1.4e-3
      - 1.8e-3
+     - 1.3e-3
+     - 1.1e-3
      - extracted, kick bench
    * - S11, 58 to 62 GHz (stretch)
      - <= -7 dB
-     - -7.61
-     - -7.47
-     - -7.39
-     - -7.91
+     - -7.31
+     - -7.41
+     - -7.67
+     - -7.31
      - extracted, sp bench
    * - Envelope rise, 10 to 90%, 400 ps pulse
      - <= 120 ps
-     - 34.9
-     - 41.7
-     - 43.4
+     - 35.3
+     - 41.8
+     - 43.9
      - 30.9
      - extracted, edge bench
    * - Envelope fall, 90 to 10%
      - <= 120 ps
-     - 25.1
-     - 29.8
-     - 33.3
-     - 24.5
+     - 24.8
+     - 29.9
+     - 33.8
+     - 24.2
      - extracted, edge bench
    * - Wake-up, Q1 current within 2% after pd falls
      - <= 50 ns
@@ -248,10 +250,10 @@ Default mode (iso low):
      - transistors, startup bench
    * - Detector difference at -15 dBm, mean - 3 sigma
      - >= 50 mV
-     - 178
-     - 141
-     - 73.4
-     - 210
+     - 176
+     - 139
+     - 74.5
+     - 208
      - transistors, det bench, 20 samples
    * - Comparator decisions, both states, every sample
      - 1
@@ -262,21 +264,21 @@ Default mode (iso low):
      - transistors, det bench, 20 samples
    * - Detector quiescent, lowest
      - >= 0.15 V
-     - 0.207
-     - 0.200
-     - 0.184
-     - 0.193
+     - 0.204
+     - 0.201
+     - 0.183
+     - 0.192
      - transistors, det bench, 20 samples
    * - Detector quiescent, highest
      - <= 0.30 V
-     - 0.259
-     - 0.241
-     - 0.265
-     - 0.281
+     - 0.261
+     - 0.243
+     - 0.266
+     - 0.283
      - transistors, det bench, 20 samples
    * - On-state power, both rails
      - <= 25 mW
-     - 18.6
+     - 18.7
      -
      -
      -
@@ -290,10 +292,10 @@ Default mode (iso low):
      - transistors, pd bench (fast, 85 C only)
    * - Least on-bit gain of a 2.5 Gb/s burst
      - >= 6 dB
-     - 10.84
-     - 9.51
-     - 6.79
-     - 11.66
+     - 10.65
+     - 9.38
+     - 6.66
+     - 11.38
      - whole circuit, burst bench
    * - Self-test passes on one -20 dBm tone
      - 1
@@ -304,17 +306,17 @@ Default mode (iso low):
      - whole circuit, selftest bench
    * - Model gain at a pulse's centre against the transistors
      - <= 1 dB
+     - 0.07
+     - 0.10
      - 0.08
-     - 0.11
-     - 0.09
-     - 0.04
+     - 0.03
      - model, model bench
    * - On/off ratio at bit centre, 2.5 Gb/s PRBS7 (stretch)
      - >= 18 dB
      - 22.7
-     - 22.1
-     - 21.6
-     - 22.4
+     - 22.2
+     - 21.7
+     - 22.5
      - model, model bench
    * - Sequencer bench failures, reset unknowns
      - 0, 0
@@ -353,45 +355,45 @@ High-isolation mode (iso high), rows of the project's own:
      - From
    * - On-state gain, S21 at 60 GHz
      - >= 6 dB
-     - 10.85
-     - 9.55
-     - 6.71
-     - 11.62
+     - 10.09
+     - 8.91
+     - 6.25
+     - 10.81
      - extracted, sp bench
    * - On/off isolation at 60 GHz, ideal ground
      - >= 40 dB
-     - 56.1
-     - 56.8
-     - 45.9
-     - 54.3
+     - 56.4
+     - 57.1
+     - 46.2
+     - 54.7
      - extracted, sp bench
    * - On/off isolation at 60 GHz, 2 and 5 pH of ground return
      - >= 30 dB
-     - x
-     - x
-     - x
-     - x
+     - 41.1
+     - 39.9
+     - 36.2
+     - 41.7
      - extracted, sp bench
    * - Off-state S21 peak, 1 to 110 GHz (as a magnitude, 1 is 0 dB)
      - < 1
-     - 0.46
-     - 0.47
-     - 0.62
-     - 0.42
+     - 0.21
+     - 0.22
+     - 0.28
+     - 0.19
      - extracted, sp bench
    * - Envelope rise, 10 to 90%, 400 ps pulse
      - <= 120 ps
-     - 38.7
-     - 32.2
-     - 33.5
-     - 42.3
+     - 22.2
+     - 36.4
+     - 30.3
+     - 22.1
      - extracted, edge bench
    * - Envelope fall, 90 to 10%
      - <= 120 ps
-     - 38.1
-     - 42.0
-     - 43.4
-     - 25.0
+     - 37.1
+     - 40.8
+     - 42.2
+     - 24.9
      - extracted, edge bench
    * - On-state power, both rails
      - <= 25 mW
@@ -402,10 +404,10 @@ High-isolation mode (iso high), rows of the project's own:
      - transistors, power bench (typical only)
    * - Least on-bit gain of a 2.5 Gb/s burst
      - >= 6 dB
-     - 10.54
-     - 9.24
-     - 6.41
-     - 11.37
+     - 10.32
+     - 9.17
+     - 6.25
+     - 11.07
      - whole circuit, burst bench
 
 The macro is unconditionally stable (K above 1 and B1 above 0 from 1 to 110 GHz in both modes
@@ -421,19 +423,19 @@ A shared ground also couples the two RF ports by itself, about -28 dB at 5 pH an
 high-isolation mode's isolation with the return is 36 to 42 dB against 46 to 57 dB with an
 ideal ground.
 
-In the default mode the off state keeps its gain near 21 GHz: its largest S21 is 22.0 dB at
-21.0 GHz (typical), 21.4 dB at 20.5 GHz (slow), 19.9 dB at 20.5 GHz (slow_hot) and 22.5 dB at
-21.0 GHz (fast). In the high-isolation mode it is -6.8, -6.6, -4.1 and -7.6 dB, and the
-burst's least one over its largest zero is 35.6, 41.9, 37.3 and 35.7 dB (default mode 22.2,
-21.4, 20.7 and 22.6 dB). The first zero after a run of ones is the largest in the mode, because
+In the default mode the off state keeps its gain near 21 GHz: its largest S21 is 14.7 dB at
+21.0 GHz (typical), 14.2 dB at 20.5 GHz (slow), 12.8 dB at 20.5 GHz (slow_hot) and 15.2 dB at
+21.5 GHz (fast), about 7 dB under the figures before the input damper. In the high-isolation
+mode it is -13.5, -13.2, -11.2 and -14.5 dB, and the burst's least one over its largest zero is
+39.0, 43.3, 38.6 and 38.3 dB (default mode 22.4, 21.7, 21.1 and 22.7 dB). The first zero after a run of ones is the largest in the mode, because
 Q3 takes a few hundred picoseconds to carry all the current. The envelope model gives a PRBS7
-on/off ratio at bit centre of 57.7, 58.4, 46.5 and 55.7 dB in the mode (model bench).
+on/off ratio at bit centre of 58.1, 58.7, 46.8 and 56.2 dB in the mode (model bench).
 
 The steer driver's tail also runs in the default mode, to hold Q3's base under Q2's, so the
 default mode's on-state power includes about 2 mW of it. If the steer's bias were lost, Q3's base
 would rise to Q2's and the gain would fall by about 6 dB (hand estimate); the self-test's trip
-(see below) lies deeper than that at typical, slow and fast, so the self-test would not screen
-that fault there.
+(see below) lies deeper than that at typical and slow and about as deep at fast, so the
+self-test would not screen that fault there.
 
 The extracted core alone (its own configuration, signoff/lp60_core.toml) gives the same gain.
 
@@ -444,13 +446,13 @@ Curves
 
 S21 and S11 of the stage with the extracted core at typical in both data states, the off-state
 S21 of the high-isolation mode at typical (dotted), and S21 of the other corners, with vdd and
-vddl each fed through 1 nH and 0.2 ohm (``make datasheet`` of commit f1bb977).
+vddl each fed through 1 nH and 0.2 ohm (``make datasheet`` of commit fc1140f).
 The dip near 3 GHz is the supply's resonance with the bypass at the top of Lc, which its
 10 ohm damps.
 
 Note the off-state gain peak near 21 GHz at every corner. Below its series resonance the cell
 is a capacitance on the collector, which tunes Lc to about 21 GHz. The peak is the largest
-off-state S21 from 1 to 110 GHz over the four package inductances (sp bench, CI run):
+off-state S21 from 1 to 110 GHz over the eight supply and ground cases (sp bench, CI run):
 
 .. list-table::
    :header-rows: 1
@@ -459,17 +461,17 @@ off-state S21 from 1 to 110 GHz over the four package inductances (sp bench, CI 
      - Off-state peak, default mode
      - Off-state peak, high-isolation mode
    * - typical
-     - 22.0 dB at 21.0 GHz
-     - -6.8 dB at 21.0 GHz
+     - 14.7 dB at 21.0 GHz
+     - -13.5 dB at 21.5 GHz
    * - slow
-     - 21.4 dB at 20.5 GHz
-     - -6.6 dB at 21.0 GHz
+     - 14.2 dB at 20.5 GHz
+     - -13.2 dB at 21.0 GHz
    * - slow_hot
-     - 19.9 dB at 20.5 GHz
-     - -4.1 dB at 20.5 GHz
+     - 12.8 dB at 20.5 GHz
+     - -11.2 dB at 20.5 GHz
    * - fast
-     - 22.5 dB at 21.0 GHz
-     - -7.6 dB at 21.5 GHz
+     - 15.2 dB at 21.5 GHz
+     - -14.5 dB at 21.5 GHz
 
 The stage stays unconditionally stable over the supply and ground cases above. The kick bench
 drives the off state of both modes between lossless terminations (0.5 ohm with 0.71 pF at the
@@ -484,7 +486,7 @@ rf_in must be clean there, or the high-isolation mode used.
 
 Output envelope of the whole circuit at typical for the burst 1111111 000000 1 00 at 2.5 Gb/s
 and -25 dBm, after wake-up, first in the default mode and then, from 65 ns, in the
-high-isolation mode (burst bench, ``make datasheet`` of commit f1bb977). From the data pin to half the
+high-isolation mode (burst bench, ``make datasheet`` of commit fc1140f). From the data pin to half the
 envelope takes 330 ps on a rising edge and 313 ps on a falling one, almost all of it in the
 driver.
 
@@ -569,51 +571,45 @@ The self-test screens gross faults, not the 6 dB gain limit:
 
 The trip gain is the stage gain at which the detector difference at -20 dBm equals the
 comparator's threshold. It follows from the model's detector curve and threshold at each corner
-(model bench of the CI run). The threshold spread under mismatch comes
-from 20 fixed-seed samples of the model bench's comparator run at each corner (scratch run of
-commit 3196637; one slow sample did not converge and is left out). The last two columns are
-that revision's and were not run again. The comparator has not changed since, and the trip
-under nominal at the nominal threshold has moved by 0.6 dB at most (7.9, 8.6, 4.7 and 9.2 dB
-then).
+(model bench of the CI run of commit fc1140f). The threshold under mismatch is the mean and
+spread of 20 fixed-seed samples of the comparator with the bias and driver alone (scratch deck,
+design notes, Detector and comparator).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Nominal gain
-     - Threshold, nominal
+     - Threshold, mean +- 3 sigma
      - Trip gain
      - Trip under nominal
-     - Threshold, mean +- 3 sigma
-     - Trip under nominal over it
    * - typical
-     - 11.09 dB
-     - 27.0 mV
-     - 3.05 dB
-     - 8.0 dB
-     - 21.5 to 33.4 mV
-     - 6.8 to 9.0 dB
+     - 10.78 dB
+     - 31.2 +- 7.8 mV
+     - 3.85 dB
+     - 6.9 dB
    * - slow
-     - 9.80 dB
-     - 19.7 mV
-     - 1.08 dB
-     - 8.7 dB
-     - 14.0 to 26.1 mV
-     - 7.1 to 10.3 dB
+     - 9.54 dB
+     - 22.0 +- 7.8 mV
+     - 1.70 dB
+     - 7.8 dB
    * - slow_hot
-     - 7.03 dB
-     - 17.7 mV
-     - 2.47 dB
-     - 4.6 dB
-     - 8.6 to 29.0 mV
-     - 2.2 to 8.1 dB
+     - 6.81 dB
+     - 31.2 +- 8.1 mV
+     - 5.37 dB
+     - 1.4 dB
    * - fast
-     - 11.84 dB
-     - 23.5 mV
-     - 2.31 dB
-     - 9.5 dB
-     - 10.6 to 39.3 mV
-     - 6.6 to 13.0 dB
+     - 11.45 dB
+     - 43.8 +- 10.5 mV
+     - 5.46 dB
+     - 6.0 dB
+
+The comparator's second stage was enlarged in commit fc1140f so that every mismatch sample
+decides the off state correctly at slow_hot, where its threshold had fallen to 11.6 +- 18 mV
+(3 sigma). Its threshold there is now as high as at typical, so the self-test trips only 1.4 dB
+under the nominal gain at slow_hot, against 4.6 dB before, and a part at the high side of the
+threshold spread can fail a good stage there. The self-test rows hold at the nominal threshold
+at every corner; the margin at slow_hot is open in the design notes.
 
 A stage 12 dB under nominal therefore fails the self-test at every corner with a nominal
 comparator, and the logic bench shows it on the typical model. At the fast corner a comparator

@@ -658,7 +658,12 @@ pair (twice the width, or twice the width and length) lowered the offset by push
 deeper into weak inversion, and a longer power-down clamp on x changed nothing. The spread came
 from MCS. The higher threshold moves the self-test's trip about 0.9 dB nearer nominal at
 typical (10 log of 31.2 over 25.3, since the detectors are square-law); the trip gains below
-were taken before the change and were not rerun.
+were taken before the change and were not rerun. The model bench of the CI run of commit
+fc1140f puts the self-test's trip 1.4 dB under the nominal gain at slow_hot (6.9, 7.8 and
+6.0 dB at typical, slow and fast), against 4.6 dB before: at slow_hot the threshold now sits
+as high as at typical while the detectors give least there. This margin is open. A smaller
+width ratio of the input pair, or a threshold that follows the detectors' temperature, would
+restore it, and neither was tried.
 
 The det bench runs the real stage (lp60_rfstage with the real bias, driver and comparator)
 behind a 50 ohm source. It starts from the operating point and holds 0.3 ns with no RF for
@@ -1100,7 +1105,13 @@ Planted faults
      - The ground sheet under Rdamp3 drawn up to its upper pad, which shorts the resistor and
        leaves Q3's 4 pF damping cap straight on gnd (layout and schematic).
      - Row stability_k at every corner (K 0.86 at typical and 0.52 at fast with 1 nH,
-       scratch ``signoff sim sp`` of the patched tree).
+       scratch ``signoff sim sp`` of the patched tree) until the input damper went in. Since
+       then no row sees it (K 1.19 at typical and 1.22 at fast, scratch), and it stands in
+       signoff/pending as a listed miss.
+   * - damper_pad_on_tank, damper_pad_on_tank_kick
+     - The input pad's run netlisted to dtank in place of din, past the damper's resistor.
+     - Row stability_k (K 0.12 at typical with 5 pH and 1 nH, scratch) and row kick_ring
+       (1.95 at typical, scratch), one entry each.
    * - steer_drop_sink_small
      - The steer's drop sink MT2 drawn at 0.92 um in place of 9.2 um (layout and schematic, so
        LVS matches).
@@ -1338,15 +1349,20 @@ Run times
 ---------
 
 CPU time is the user plus system time of a process tree (``/usr/bin/time``), not the span of a
-run folder, which grows with the machine's load. The CI run of commit f1bb977 (``bash .ci/run``
-in a clean clone with an empty HOME, under ``/usr/bin/time -v``) took 16.1 minutes on 8 cores
-and 99.3 CPU-minutes (5,879 s user and 81 s system), install, build, pytest, both signoff
-configurations and every planted fault included, inside the budget of 120. ``make datasheet``
-ran beside it for part of that time. The CI run of ce7e6b6 before it, with the machine
-otherwise idle, took 13.5 minutes and 92.4 CPU-minutes.
+run folder, which grows with the machine's load. The CI run of commit fc1140f (``bash .ci/run``
+in a clean clone with an empty HOME, under ``/usr/bin/time -v``) took 17.8 minutes on 8 cores
+and 124.7 CPU-minutes (7,388 s user and 95 s system), install, build, pytest, both signoff
+configurations and every planted fault included. That is over the budget of 120 CPU-minutes,
+and stands in signoff/pending: the sp bench's cost is its operating points (about 1 s a case,
+35 s for 32 cases whether it takes 110 or 219 frequencies), and six planted faults run it at
+four corners. Earlier runs: commit
+750a0c3 (ground return, before the comparator change) 17.2 minutes and 117.2 CPU-minutes;
+commit 6cd33df (steer drawn) 17.3 minutes and 105.6 CPU-minutes; f1bb977 16.1 minutes and
+99.3 CPU-minutes.
 
 One ``signoff sim`` of each bench at typical, with this revision's decks (several run side by
-side on the 8-core machine):
+side on the 8-core machine; sp, kick, det, burst and power were measured again once the steer
+driver and the damper were drawn, the self-test once at slow_hot, 450 s):
 
 .. list-table::
    :header-rows: 1
@@ -1358,10 +1374,10 @@ side on the 8-core machine):
      - 576 s
      - whole circuit in d_cosim, default mode only
    * - det
-     - 474 s
-     - 20 mismatch samples, about 24 s each
+     - 448 s
+     - 20 mismatch samples, about 22 s each (four corners side by side)
    * - burst
-     - 204 s
+     - 307 s
      - one run, a burst in each mode (72.2 ns)
    * - flow
      - 145 s
@@ -1373,14 +1389,14 @@ side on the 8-core machine):
      - 111 s
      - both modes; not in CI (no row)
    * - power
-     - 91 s
+     - 131 s
      - one run, ten data periods in each mode
    * - logic
      - 67 s
      - no corners, eight cases
    * - kick
-     - 32 s
-     - both modes
+     - 36 s
+     - both modes, reactive terminations and the 5 pH return
    * - edge
      - 28 s
      - both modes
@@ -1388,10 +1404,10 @@ side on the 8-core machine):
      - 22, 21, 18 s
      -
    * - sp
-     - 17 s
-     - 16 sweeps: four package cases, two modes, two states
+     - 35 s
+     - 32 sweeps: four package and four ground cases, two modes, two states
 
-Four corners of these, the six faults of labpulse60 (106 s of wall time in the CI run) and
+Four corners of these, the nine fault entries of labpulse60 and
 lp60_core's configuration make up the signoff part of the CI run.
 
 The cuts of the previous revision, each measured before it was kept:

@@ -34,30 +34,31 @@ isolation at 60 GHz exceeds 40 dB.
 
 ## Results
 
-The RF core (cascode with the dump device Q3 and its steer driver, switch cell, Cout, the
-detector pair, Q2's base feed and decap, and the damped bypasses at the top of Lc and on Q3's
-collector) is drawn, and every bench in `signoff/labpulse60.toml` simulates its extracted
+The RF core (cascode with the dump device Q3 and its steer driver, the input damper, switch
+cell, Cout, the detector pair, Q2's base feed and decap, and the damped bypasses at the top of
+Lc and on Q3's collector) is drawn, and every bench in `signoff/labpulse60.toml` simulates its extracted
 layout, with the bias, driver and comparator as schematics and the inductors and wire-inductance estimates
 (which follow the drawn runs) as lumped models outside the core. The sp bench feeds vdd and
-vddl each through 0, 0.1, 0.3 and 1 nH in series with 0.2 ohm, in both data states and both
-modes. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at the four
+vddl each through 0, 0.1, 0.3 and 1 nH in series with 0.2 ohm, and adds a ground return of 2
+and 5 pH (0.05 ohm) shared by the RF ports and the macro at 0 and 1 nH, in both data states and
+both modes. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at the four
 corners with the run that made it, the off-state peaks, the self-test's trip gain at each
 corner, and the envelope model's parameters.
 
 | Row | Limit | Typical | Slow | Slow_hot | Fast | From |
 |---|---|---|---|---|---|---|
-| gain, on-state S21 at 60 GHz | >= 6 dB | 11.08 | 9.79 | 7.02 | 11.84 | extracted core |
-| isolation at 60 GHz | >= 20 dB | 22.56 | 21.97 | 21.48 | 22.31 | extracted core |
-| stability_k, least K with 0 to 1 nH on the supplies, both modes | > 1 | 2.00 | 2.19 | 3.07 | 1.46 | extracted core |
-| kick_ring (the project's own), off state after a kick, both modes | <= 0.01 | 1.9e-3 | 1.7e-3 | 2.1e-3 | 1.8e-3 | extracted core |
-| envelope rise / fall, 10 to 90% | <= 120 ps | 34.9 / 25.1 | 41.7 / 29.8 | 43.4 / 33.3 | 30.9 / 24.5 | extracted core |
+| gain, on-state S21 at 60 GHz | >= 6 dB | 10.31 | 9.13 | 6.53 | 11.01 | extracted core |
+| isolation at 60 GHz | >= 20 dB | 21.63 | 20.99 | 20.48 | 21.50 | extracted core |
+| stability_k, least K with 0 to 1 nH on the supplies and 0 to 5 pH of ground return, both modes | > 1 | 1.19 | 1.17 | 1.33 | 1.22 | extracted core |
+| kick_ring (the project's own), off state after a kick, both modes | <= 0.01 | 1.4e-3 | 1.8e-3 | 1.3e-3 | 1.1e-3 | extracted core |
+| envelope rise / fall, 10 to 90% | <= 120 ps | 35.3 / 24.8 | 41.8 / 29.9 | 43.9 / 33.8 | 30.9 / 24.2 | extracted core |
 | wake, Ic within 2% after the pd pin falls | <= 50 ns | 27.9 | 31.9 | 29.9 | 26.9 | transistors |
-| detector_difference, mean - 3 sigma of 20 samples | >= 50 mV | 178 | 141 | 73.4 | 210 | transistors, real stage |
-| main, least on-bit gain of a 2.5 Gb/s burst | >= 6 dB | 10.84 | 9.51 | 6.79 | 11.66 | whole circuit |
+| detector_difference, mean - 3 sigma of 20 samples | >= 50 mV | 176 | 139 | 74.5 | 208 | transistors, real stage |
+| main, least on-bit gain of a 2.5 Gb/s burst | >= 6 dB | 10.65 | 9.38 | 6.66 | 11.38 | whole circuit |
 | selftest, pass on one -20 dBm CW tone from power-down | 1 | 1 | 1 | 1 | 1 | whole circuit |
 | power_on, both rails | <= 25 mW | 18.6 | | | | transistors |
-| model_agreement, model against transistors | <= 1 dB | 0.08 | 0.11 | 0.09 | 0.04 | model |
-| model_bit_ratio, 2.5 Gb/s PRBS7 (stretch) | >= 18 dB | 22.7 | 22.1 | 21.6 | 22.4 | model |
+| model_agreement, model against transistors | <= 1 dB | 0.07 | 0.10 | 0.08 | 0.03 | model |
+| model_bit_ratio, 2.5 Gb/s PRBS7 (stretch) | >= 18 dB | 22.7 | 22.2 | 21.7 | 22.5 | model |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | model and RTL |
 | flow violations, setup and hold slack | 0, >= 0 ns | 0, 0.88, 0.11 | | | | OpenROAD flow |
 
@@ -65,21 +66,24 @@ The high-isolation mode (iso high) is held by rows of the project's own:
 
 | Row | Limit | Typical | Slow | Slow_hot | Fast | From |
 |---|---|---|---|---|---|---|
-| iso_gain, on-state S21 at 60 GHz | >= 6 dB | 10.85 | 9.55 | 6.71 | 11.62 | extracted core |
-| iso_isolation at 60 GHz | >= 40 dB | 56.1 | 56.8 | 45.9 | 54.3 | extracted core |
-| iso_off_peak, largest off-state \|S21\|, 1 to 110 GHz | < 1 | 0.46 | 0.47 | 0.62 | 0.42 | extracted core |
-| iso_rise / iso_fall, 10 to 90% | <= 120 ps | 38.7 / 38.1 | 32.2 / 42.0 | 33.5 / 43.4 | 42.3 / 25.0 | extracted core |
+| iso_gain, on-state S21 at 60 GHz | >= 6 dB | 10.09 | 8.91 | 6.25 | 10.81 | extracted core |
+| iso_isolation at 60 GHz, ideal ground | >= 40 dB | 56.4 | 57.1 | 46.2 | 54.7 | extracted core |
+| iso_isolation_ground, with 2 and 5 pH of ground return | >= 30 dB | 41.1 | 39.9 | 36.2 | 41.7 | extracted core |
+| iso_off_peak, largest off-state \|S21\|, 1 to 110 GHz | < 1 | 0.21 | 0.22 | 0.28 | 0.19 | extracted core |
+| iso_rise / iso_fall, 10 to 90% | <= 120 ps | 22.2 / 37.1 | 36.4 / 40.8 | 30.3 / 42.2 | 22.1 / 24.9 | extracted core |
 | iso_power, both rails | <= 25 mW | 18.9 | | | | transistors |
-| iso_burst, least on-bit gain of a 2.5 Gb/s burst | >= 6 dB | 10.54 | 9.24 | 6.41 | 11.37 | whole circuit |
+| iso_burst, least on-bit gain of a 2.5 Gb/s burst | >= 6 dB | 10.32 | 9.17 | 6.25 | 11.07 | whole circuit |
 
-Every figure in the tables comes from the CI run of commit f1bb977 (`bash .ci/run` in a clean
-clone with an empty HOME, 16.1 minutes on 8 cores, 99.3 CPU-minutes of user plus system time
-with the install and pytest). It ended `SIGNOFF PASS` for labpulse60 (31 of 31 rows) and for
-lp60_core, with the seven planted faults caught (a Q1 emitter strap drawn short, the switch
+Every figure in the tables comes from the CI run of commit fc1140f (`bash .ci/run` in a clean
+clone with an empty HOME, 17.8 minutes on 8 cores, 124.7 CPU-minutes of user plus system time
+with the install and pytest). It ended `SIGNOFF OPEN` for labpulse60 (32 of 32 rows) and `SIGNOFF PASS`
+for lp60_core, with every planted fault caught but one (a Q1 emitter strap drawn short, the switch
 cell's DC block drawn with a tenth of its side, Q1's emitter inductor netlisted in nH, Q2's base
-wire netlisted to vdd as in the first design, Q3's damping resistor shorted by its ground sheet,
-the steer driver's drop sink drawn at a tenth of its width, and the self-test's WAKE sample
-dropped). The datasheet has the other rows.
+wire netlisted to vdd as in the first design, the steer driver's drop sink drawn at a tenth of
+its width, the input pad's run taken past the damper's resistor, caught by stability_k and by
+kick_ring, and the self-test's WAKE sample dropped). Q3's damping resistor shorted by its ground
+sheet is no longer caught by any row since the input damper went in, and is listed as a miss in
+`signoff/pending`. The datasheet has the other rows.
 
 The default mode keeps its off-state gain of 20 to 22 dB near 21 GHz, which the sp bench prints
 and the datasheet states; the high-isolation mode has none (at most -4.1 dB). The mode's largest
@@ -88,8 +92,9 @@ The crossings of the specification's ranges are run once by `make crossings`, ou
 every row held there (design notes, Crossings).
 
 Every row of the specification and of the high-isolation mode is built and met.
-`signoff/pending` lists what is not built yet: the bias, driver and comparator layouts (the
-lock holds a limits file for each, with no configuration yet), and a ground return shared by the RF ports and the macro in the stability benches.
+`signoff/pending` lists what is not built yet, the bias, driver and comparator layouts (the
+lock holds a limits file for each, with no configuration yet), and the planted fault that no
+row sees.
 
 ## Set-up and use
 
