@@ -85,13 +85,15 @@ kick_ring, and the self-test's WAKE sample dropped). Q3's damping resistor short
 sheet is no longer caught by any row since the input damper went in, and is listed as a miss in
 `signoff/pending`. The datasheet has the other rows.
 
-The default mode keeps its off-state gain of 20 to 22 dB near 21 GHz, which the sp bench prints
-and the datasheet states; the high-isolation mode has none (at most -4.1 dB). The mode's largest
+The default mode keeps an off-state gain of 13 to 15 dB near 21 GHz, which the sp bench prints
+and the datasheet states; the high-isolation mode has none (at most -11.2 dB). The mode's largest
 input is -13 dBm, 3 dB under the default mode's, because the drop on Q2's base adds to its VCE.
 The crossings of the specification's ranges are run once by `make crossings`, outside CI, and
 every row held there (design notes, Crossings).
 
-Every row of the specification and of the high-isolation mode is built and met.
+Every row of the specification and of the high-isolation mode is built and met. The CI run
+took 124.7 CPU-minutes, over the budget of 120, and the self-test trips only 1.4 dB under the
+nominal gain at slow_hot; both stand in `signoff/pending`.
 `signoff/pending` lists what is not built yet, the bias, driver and comparator layouts (the
 lock holds a limits file for each, with no configuration yet), and the planted fault that no
 row sees.
