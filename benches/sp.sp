@@ -47,25 +47,15 @@ print vce_q1 vce_q2 ic_ma ground_ma
 * One file a case, sp_MODE_STATE_CASE.raw: cases 0 to 3 are the package inductances with an
 * ideal ground, 4 to 7 the returns of 2 and 5 pH with 0 and 1 nH on the supplies.
 set index = 0
-foreach package 0 0.1n 0.3n 1n
-  alterparam package = $package
-  foreach mode 0 1
-    alterparam mode = $mode
-    foreach state 1 0
-      alterparam state = $state
-      reset
-      sp lin 219 1e9 110e9
-      set name = "sp_{$mode}_{$state}_{$index}.raw"
-      write $name S_1_1 S_1_2 S_2_1 S_2_2
-    end
-  end
-  let next = $index + 1
-  set index = "$&next"
-end
-alterparam ground_r = 0.05
-foreach ground 2p 5p
+foreach ground 0 2p 5p
   alterparam ground = $ground
-  foreach package 0 1n
+  if $ground = 0
+    set packages = ( 0 0.1n 0.3n 1n )
+  else
+    alterparam ground_r = 0.05
+    set packages = ( 0 1n )
+  end
+  foreach package $packages
     alterparam package = $package
     foreach mode 0 1
       alterparam mode = $mode
