@@ -1330,6 +1330,15 @@ Design failures
        set by the second stage's MCS (1 by 0.5 um).
      - MCS at 2 by 1 um: threshold 31.2 +- 2.7 mV at slow_hot, and every det sample decides
        both states at the four corners (``signoff sim det`` at each corner, 20 samples).
+   * - The default mode's off state at K -0.24 near 28 GHz (typical) with 5 pH of ground
+       shared by the RF ports and the macro, and 0.61 with 1 nH on the supplies as well.
+     - Its 20 to 40 GHz gain closes a loop through the shared return, and its output, seen
+       through the 28 fF Cout, is almost lossless there.
+     - The input damper (17 ohm into a 60 GHz tank) at the input pad: K 1.17 to 1.33 over the
+       corners (see Shared ground return).
+   * - The kick bench printed 5e-5 with the base-decap fault applied (K 0.695).
+     - Its 50 ohm load closed no loop.
+     - Lossless terminations taken from a known-unstable copy's S-parameters, which rings there.
    * - The steer's layout script changed the core's cap and resistor sizes.
      - Its sizes used the core's variable names (cc_size, rc_w, ms_w) at the same level.
      - The core sources the steer script inside a procedure, which returns the port positions.
