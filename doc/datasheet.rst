@@ -77,11 +77,12 @@ Pins
    * - st_clk
      - 1.2 V
      - in
-     - self-test clock, 250 MHz or slower
+     - self-test clock, 250 MHz or slower, held still outside the self-test
    * - st_rst_n
      - 1.2 V
      - in
-     - self-test reset, asynchronous, active low
+     - self-test reset, asynchronous, active low, held low outside the self-test (or at least
+       pulsed low after power-up)
    * - st_start
      - 1.2 V
      - in
@@ -110,7 +111,8 @@ return at 5 pH or less, for example with the ports' ground pads beside the macro
 
 While the self-test runs (test_en high inside the macro) the sequencer drives the switch and
 power-down paths, and the data, pd and iso pins are ignored, so the self-test always runs in the
-default mode.
+default mode. test_en is a flip-flop that only st_rst_n or a finished self-test clears, so with
+st_rst_n tied high a part can come up with test_en set and ignore those pins from power-up.
 
 Operating conditions
 --------------------
@@ -138,11 +140,19 @@ Operating conditions
      - 0 to 5 pH (with 0.05 ohm)
 
 At -10 dBm in the default mode Q2's collector-emitter voltage peaks at 1.46 V at the fast corner
-and at 1.52 V at the worst crossing (slow transistors with fast passives), and the detector
-followers at 1.44 V, under the npn13G2's 1.6 V. In the high-isolation mode Q2's base sits up to
-0.25 V lower, which adds to its VCE, so the largest input is 3 dB lower: at -13 dBm Q2 peaks at
-1.53 V at fast and 1.57 V at that crossing (vce bench, crossings run of commit ce7e6b6, design
-notes). A larger input takes Q2 past its rating.
+and at 1.52 V at the crossing of slow transistors with fast passives, and the detector followers
+at 1.44 V, under the npn13G2's 1.6 V. In the high-isolation mode Q2's base sits up to 0.25 V
+lower, which adds to its VCE, so the largest input is 3 dB lower: at -13 dBm Q2 peaks at 1.53 V
+at fast and 1.57 V at that crossing (vce bench, crossings run of commit ce7e6b6, design notes).
+These figures hold at the four corners and the four crossings, where fast transistors are always
+at 85 C. The HBTs have more gain when cold, and with fast transistors at -40 C Q2 goes past
+1.6 V at -10 dBm in the default mode and at -13 dBm in the high-isolation mode. A larger input
+takes Q2 past its rating.
+
+The gain rows below are small-signal S21 at 60 GHz, and the burst rows are taken at -25 dBm.
+The stage compresses toward the largest input, and at -10 dBm in the default mode the least
+on-bit gain at slow_hot falls under 6 dB. No run gives the input up to which 6 dB holds at
+slow_hot.
 
 The corners are typical (tt, 1.8 V, 1.2 V, 27 C), slow (ss, 1.71 V, 1.08 V, -40 C, passives
 and HBT wcs), slow_hot (as slow at 85 C) and fast (ff, 1.89 V, 1.32 V, 85 C, passives and HBT
@@ -161,9 +171,12 @@ row "met on the schematic" for that reason). The sp rows are the least (or for S
 over eight cases in both data states: vdd and vddl each fed through 0, 0.1, 0.3 and 1 nH in
 series with 0.2 ohm with an ideal ground, and a ground return of 2 and 5 pH in series with 0.05
 ohm, shared by the RF ports and the macro, with 0 and 1 nH on the supplies. K and B1 are also
-the least over both modes. The kick row takes 1 nH on the supplies and the 5 pH return. Mismatch
-rows give the mean less three sigma (detector difference) or the worst of 20 fixed-seed
-samples.
+the least over both modes. The kick row takes 1 nH on the supplies and the 5 pH return. The
+detector difference, comparator decisions and detector quiescent rows include mismatch, and give
+the mean less three sigma (detector difference) or the worst of 20 fixed-seed samples. The other
+rows, gain and isolation among them, are for nominal devices. Q1's current, and so the gain,
+varies from part to part with mismatch in the bias mirrors, and at slow_hot a part's gain can
+fall under 6 dB.
 
 Default mode (iso low):
 
@@ -429,7 +442,8 @@ In the default mode the off state keeps its gain near 21 GHz: its largest S21 is
 mode it is -13.5, -13.2, -11.2 and -14.5 dB, and the burst's least one over its largest zero is
 39.0, 43.3, 38.6 and 38.3 dB (default mode 22.4, 21.7, 21.1 and 22.7 dB). The first zero after a run of ones is the largest in the mode, because
 Q3 takes a few hundred picoseconds to carry all the current. The envelope model gives a PRBS7
-on/off ratio at bit centre of 58.1, 58.7, 46.8 and 56.2 dB in the mode (model bench).
+on/off ratio at bit centre of 58.1, 58.7, 46.8 and 56.2 dB in the mode (model bench), far above
+the transistors' ratio, because it does not model Q3's take-over (see the model's limits).
 
 The steer driver's tail also runs in the default mode, to hold Q3's base under Q2's, so the
 default mode's on-state power includes about 2 mW of it. If the steer's bias were lost, Q3's base
@@ -502,8 +516,9 @@ Power-down and wake-up
 With pd high the driver pulls the reference's gate lines to the rails through the level
 shifter, and every mirror, the detectors and the comparator stop. Data is forced low and the
 comparator output is held low. The macro draws 3.43 uA from both rails at the fast corner and
-85 C (pd bench of the CI run, with the sequencer as kit cells at transistor level). The driver's share is
-about 0.9 uA (scratch run of the driver alone).
+85 C (pd bench of the CI run, with the sequencer as kit cells at transistor level, out of reset
+and idle with st_clk stopped). The driver's share is about 0.9 uA (scratch run of the driver
+alone). A running st_clk takes the current over the 10 uA limit.
 
 When pd falls the start-up branch kicks the reference. Q1's current reaches half its final
 value after 11 to 18 ns, overshoots by 5 to 9%, and settles within 2% after 27 to 32 ns over
@@ -739,6 +754,11 @@ The model's limits:
 * The wake-up is one pole with the right 2% time. The transistors' start-up delay (half the
   final current after 11 to 18 ns) and their overshoot are not modelled.
 * Each detector sweep step lasts 2 ns, and its points read about 2% under the settled level.
+* Q3's take-over in the high-isolation mode is not modelled. The model turns off through the
+  same single pole (tau_fall) in both modes, while on the transistors Q3 takes a few hundred
+  picoseconds to carry the current. The model's bit-centre on/off ratio in the mode therefore
+  reads far above the transistors' (the burst bench's least one over its largest zero is
+  39.0 dB at typical in the CI run). The default mode's ratio is not affected.
 * Gain compression, out-of-band response (the 21 GHz peak above), noise and supply
   sensitivity are not modelled.
 

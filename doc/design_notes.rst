@@ -165,7 +165,8 @@ crossings`` runs it at the four corners as well as at the crossings. In that run
 revision Q2 peaks at 1.39, 1.30, 1.09 and 1.46 V at typical, slow, slow_hot and fast, and the
 followers at 1.34, 1.27, 1.27 and 1.42 V. At the slow-and-cold crossing with 1.89 V Q2 peaks at
 1.41 V, and at the crossing of slow transistors with fast passives, where the gain is highest,
-at 1.54 V. Every figure is under the 1.6 V of vce_max.
+at 1.54 V. Every figure is under the 1.6 V of vce_max. Fast transistors at -40 C are not
+among these runs (see Crossings).
 
 Stable off state with a package
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1011,8 +1012,11 @@ The design keeps Rdamp3 at 5 ohm, with K at 1.04 there and 1.46 to 3.07 at the c
 
 The vce bench at the corners, in the same crossings run, puts Q2's peak at -10 dBm in the default mode at
 1.38, 1.29, 1.10 and 1.46 V at typical, slow, slow_hot and fast, and at -13 dBm in the
-high-isolation mode at 1.48, 1.40, 1.24 and 1.53 V, and 1.57 V at the worst crossing. So the
-default mode's largest input stays -10 dBm and the high-isolation mode's is -13 dBm.
+high-isolation mode at 1.48, 1.40, 1.24 and 1.53 V, and 1.57 V at the crossing of slow
+transistors with fast passives. So at the corners and these crossings the default mode's largest
+input stays -10 dBm and the high-isolation mode's is -13 dBm. Neither holds with fast transistors
+at -40 C, which no corner or crossing runs (fast transistors are always at 85 C here). The HBTs
+have more gain when cold, and Q2 then goes past 1.6 V at both inputs.
 
 Every row holds at every crossing, and no block stopped working there.
 

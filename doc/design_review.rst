@@ -363,3 +363,9 @@ corner of the locked configuration in CI (``signoff run``).
      - CPU time is the user plus system time of the whole run and of one ``signoff sim`` a bench,
        recorded in the design notes. There is no budget row.
      - design notes, Run times.
+   * - H1
+     - Undocumented: Q2's VCE at fast and -40 C, gain at large input and under mismatch, the
+       self-test pins outside a test, the model's ratio in the mode.
+     - minor
+     - Stated in the datasheet, README and design notes.
+     - None (documents only).

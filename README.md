@@ -88,6 +88,12 @@ sheet is no longer caught by any row since the input damper went in, and is list
 The default mode keeps an off-state gain of 13 to 15 dB near 21 GHz, which the sp bench prints
 and the datasheet states; the high-isolation mode has none (at most -11.2 dB). The mode's largest
 input is -13 dBm, 3 dB under the default mode's, because the drop on Q2's base adds to its VCE.
+Both inputs keep Q2 under its 1.6 V at the corners and crossings, where fast transistors are
+always hot, but with fast transistors at -40 C Q2 goes past 1.6 V at them. The gain rows are
+small-signal S21 for nominal devices, and the burst rows are taken at -25 dBm. At slow_hot the
+gain falls under 6 dB at -10 dBm in the default mode, and it can fall under 6 dB in a part whose
+bias mirrors set Q1's current low through mismatch. Outside the self-test st_rst_n is held
+low and st_clk still (datasheet, Pins).
 The crossings of the specification's ranges are run once by `make crossings`, outside CI, and
 every row held there (design notes, Crossings).
 
