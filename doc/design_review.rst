@@ -364,8 +364,8 @@ corner of the locked configuration in CI (``signoff run``).
        recorded in the design notes. There is no budget row.
      - design notes, Run times.
    * - H1
-     - Undocumented: Q2's VCE at fast and -40 C, gain at large input and under mismatch, the
-       self-test pins outside a test, the model's ratio in the mode.
+     - Unstated: Q2's VCE at fast and -40 C, gain at large input and under mismatch, self-test
+       pins outside a test, model's mode ratio.
      - minor
-     - Stated in the datasheet, README and design notes.
-     - None (documents only).
+     - Stated in the documents.
+     - Not run here: cold fast, large input, mismatch, running st_clk.
